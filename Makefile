@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds netlists, runs tests and sign-off
+# ---------------------------------------------------------------------------
+LEAVES  := bt_vtoi bt_trim_array bt_ramp bt_mirror bt_comparator bt_clock_logic
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON  ?= python3
+CONFIG   = signoff/bugle_tick.toml
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+.PHONY: all netlists trim-array check-generated test signoff osc clean
+
+all: netlists
+
+netlists: $(LEAVES:%=build/netlist/%.spice)
+
+# xschem wants its own folder under HOME and fails quietly without it
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Generated schematic
+# ---------------------------------------------------------------------------
+build/generated/bt_trim_array.sch: tools/gen_trim_array.py tools/spice_to_xschem.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/gen_trim_array.py build/generated/bt_trim_array.draft.spice
+	$(PYTHON) tools/spice_to_xschem.py build/generated/bt_trim_array.draft.spice $@ \
+	  --title "trim resistor array and TC device"
+
+trim-array: build/generated/bt_trim_array.sch
+	cp $< xschem/bt_trim_array.sch
+
+check-generated: build/generated/bt_trim_array.sch
+	cmp $< xschem/bt_trim_array.sch
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: netlists check-generated
+	$(PYTHON) -m pytest -q tests
+
+osc: netlists
+	signoff sim $(CONFIG) osc --corner tt
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# ---------------------------------------------------------------------------
+# drift.py  frequency drift after a trim at 27 C and 1.8 V
+# ---------------------------------------------------------------------------
+import os
+
+from oscillator import Bench
+
+bench = Bench()
+_, result = bench.trim()
+temp = float(os.environ["SIGNOFF_TEMP"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+frequency, _ = bench.oscillate(result.code, temp, vdd)
+print(f"code = {result.code}")
+print(f"freq_mhz = {frequency / 1e6:.6f}")
+print(f"drift_pct = {(frequency / result.frequency - 1) * 100:.4f}")

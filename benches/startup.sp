@@ -1,0 +1,22 @@
+* startup.sp  supply ramped in 10 us with enable tied high
+.include $ROOT/spice/bt_core.spice
+.include $ROOT/spice/bugle_tick.spice
+.param code=64
+.include $ROOT/benches/stimulus.spice
+.options num_threads=1
+
+* every node starts at 0 V but RAMP, which starts above the threshold as if the
+* start-up current had charged it before the comparator could work
+vdd   vdd  0 pwl(0 0 10u {vdd})
+ren   vdd  en 1k
+.ic v(xdut.ramp)=0.8
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(clk) v(xdut.xcore.vr) v(vdd)
+tran 0.1n 15u 0 0.25n uic
+wrdata startup.txt v(clk) v(xdut.xcore.vr) v(vdd)
+.endc
+.end

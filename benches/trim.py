@@ -1,0 +1,17 @@
+# ---------------------------------------------------------------------------
+# trim.py  trims the whole oscillator to 4.000 MHz
+# ---------------------------------------------------------------------------
+import sys
+
+from oscillator import Bench
+
+bench = Bench()
+start, result = bench.trim()
+print(f"predicted_code = {start}")
+print(f"code = {result.code}")
+print(f"error_pct = {result.error_pct:.4f}")
+print(f"freq_mhz = {result.frequency / 1e6:.6f}")
+print(f"simulations = {bench.runs}")
+if not result.reached:
+    print("trim: the end of the code range was reached before the error changed sign")
+sys.exit(0)

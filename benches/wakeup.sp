@@ -1,0 +1,25 @@
+* wakeup.sp  enable stepped with 1 ns edges at trim codes 0 and 127
+.include $ROOT/spice/bt_core.spice
+.include $ROOT/spice/bugle_tick.spice
+.param code=0
+.include $ROOT/benches/stimulus.spice
+.options num_threads=1
+
+* RAMP is held at ground before the edge, as in a real wake from sleep
+vdd   vdd  0 {vdd}
+ven   en_s 0 pulse(0 {vdd} 200n 1n 1n 10u 20u)
+ren   en_s en 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(clk) v(en)
+foreach c 0 127
+  alterparam code=$c
+  reset
+  tran 0.1n 5.2u 0 0.25n
+  wrdata wakeup_code$c v(clk) v(en)
+end
+.endc
+.end

@@ -1,0 +1,205 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  design review findings and their coverage
+   ---------------------------------------------------------------------------
+
+========================
+bugle-tick design review
+========================
+
+bugle-tick is a trimmed 4.000 MHz RC relaxation oscillator on SKY130. Before
+any design work, its plan was given with the specification alone to
+independent reads that had no part in it, each hunting one kind of failure
+(ordinary operation, limits and mode changes, budgets). The reads worked from
+the kit's model files and by hand and ran no simulation, so every figure below
+is a hand estimate that a run must confirm. Where a simulation disagrees, the
+simulation wins.
+
+The kit figures behind DR-1, DR-3, DR-4, DR-5 and DR-9 were checked against
+the model files before the plan was changed. DR-6, DR-7, DR-8 and DR-10 rest
+on the reads' arithmetic and the kit's Liberty tables, which were not
+rechecked. The architecture carries every fix of DR-1 to DR-10, and no limit
+of the specification was eased.
+
+1. Findings
+===========
+
+The findings of the review are listed in the table below. The four points are
+the crossings of 0 and 85 C with 1.62 and 1.98 V. No bench has run yet, so
+every status reads "first run pending" until the first signoff run gives its
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - DR-1
+     - serious
+     - The kit's corners move R·C of a fixed code from 0.767 (ff_hot) to
+       1.263 (ss_cold) of typical, so R must span 0.79 to 1.30 of R_tt before
+       any other term. A 0.5 kΩ step over codes 8 to 119 gives 53 kΩ of the
+       58 to 63 kΩ needed, and no step near 0.4% can reach.
+     - A step of about 0.56% of R_tt (unit about 0.57 kΩ) with the typical
+       code near 74, R(8) ≥ 1.37·R_tt and R(119) ≤ 0.75·R_tt. The
+       specification's step of about 0.4% is a description, not a limit row.
+     - array (R(8) and R(119) against the trimmed R at every corner),
+       trim_code and trim_reached
+     - first run pending
+   * - DR-2
+     - serious
+     - The largest relative step is about 0.75%, at code 119. Half of it plus
+       the 0.1% resolution of a one-edge count over 256 µs is 0.47%, which
+       leaves almost no margin to 0.5%.
+     - The search counts both edges of CLK_OUT (2048 at 4.000 MHz, 0.05%),
+       then compares the final code with the next code up and keeps the
+       nearer.
+     - model_trim_search at ss_cold, and a logic_bench case with a 0.75% step
+       near code 119
+     - first run pending
+   * - DR-3
+     - serious
+     - A replica diode gives the TC device a positive coefficient, which adds
+       to the poly drift (about −3.2% at tt, 85 C). With the gate at VREF,
+       nfet_01v8 is below threshold and nfet_01v8_lvt has only 0.04 to 0.15 V
+       of overdrive, so a share sized at tt over-compensates at ss, 0 C (−1.3
+       to −3.1%).
+     - The replica is dropped. A small bias amplifier on a poly divider holds
+       the gate near 0.65 V, a fixed multiple of VREF (overdrive ≥ 0.15 V at
+       ss, 0 C). The share is sized for the least worst-case drift over tt, ss
+       and ff at 0 and 85 C and budgeted at 1.3%.
+     - drift at every corner and the four points, and loop (phase margin of
+       the bias amplifier)
+     - first run pending
+   * - DR-4
+     - serious
+     - The res_high_po head has no temperature coefficient in the kit. The
+       planned 1.41 µm by 0.96 µm unit is 44% head, so the string has about
+       287 ppm/K instead of 514, and the TC device over-compensates by about
+       1.2% at 85 C.
+     - Units are 2.85 µm wide and about 4 µm long (head about 20%). The TC
+       device is sized from a simulation of the real units.
+     - array at 0 and 85 C (coefficient of the string)
+     - first run pending
+   * - DR-5
+     - serious
+     - pfet_01v8 has a threshold of 1.05 to 1.1 V in magnitude at ss, 0 C. A
+       mirror diode of that device needs about 1.2 V, which pulls the follower
+       drain to about 0.42 V, below V_R (0.5 V), and leaves the tails about 0.05 V.
+       The loop rails at 0 C and 1.62 V.
+     - The mirror and every PMOS biased from its gate are pfet_01v8_lvt. The
+       pairs stay short pfet_01v8 with the n-well at their common source, to
+       keep the OTA's output-side device saturated at ff, 85 C. The tails run
+       in moderate inversion.
+     - headroom (saturation), V_DS − V_DSAT ≥ 50 mV for pairs, tails and
+       mirror at every corner and the four points
+     - first run pending
+   * - DR-6
+     - serious
+     - ss_cold trims near codes 108 to 119, where switches sized at 5% of
+       their segment make about 3% of R. Their gates follow VDD, so at 85 C
+       and 1.62 V their resistance rises about 45% and frequency moves about
+       −1.3%, far beyond the switches' share of the drift budget.
+     - R_on,k ≤ 0.01·2^k·R_u at ss, 85 C, 1.62 V (LSB switch about 100 to
+       200 µm wide at L = 0.15 µm), sized for the highest code of any corner.
+       Phase margin is rechecked at code 127.
+     - array at codes 8 and 119 at the four points (current change ≤ 0.3%),
+       drift at ss_cold, 85 C, 1.62 V, and loop at code 127
+     - first run pending
+   * - DR-7
+     - serious
+     - Kit-cell delays grow 25 to 40% from 1.95 to 1.62 V. With 3 to 4 ns of
+       the 6 ns dead time in kit cells, frequency moves about 1% with supply.
+     - The reset width comes from a delay biased by the mirror, which follows
+       I as the comparator does. Kit cells in the loop stay under 1 ns, and
+       dead time has its own supply line in the drift budget.
+     - osc (dead time at 1.62 and 1.98 V), drift at ss_cold, 1.62 V
+     - first run pending
+   * - DR-8
+     - serious
+     - At code 0 on ss_cold the output period is about 0.41 µs. The planned
+       0.5 µs of settling plus four periods is 2.1 µs, above the
+       specification's 2 µs, and the loop is slowest there because every bias
+       follows the low current.
+     - EN low holds RAMP at ground, so the first ramp is whole. The loop
+       settles within 0.6 µs at code 0 on ss_cold, and wake-up is that plus at
+       most two periods, 1.5 µs or less.
+     - wakeup at ss_cold, code 0, 0 C, 1.62 V, printing wake_us and the first
+       four periods
+     - first run pending
+   * - DR-9
+     - serious
+     - With the kit's PMOS matching (5.9 mV·µm for pfet_01v8, 10.9 mV·µm for
+       pfet_01v8_lvt), 20 µm² mirror devices at 0.2 V overdrive give about
+       1.9% σ of current. That is about ±6 codes at the worst of ten samples,
+       outside the trim window.
+     - Mirror devices are sized for 0.6% σ or less (a few hundred µm² each)
+       and the pairs for 1 mV σ offset or less. The trim window keeps ±2% for
+       the worst sample.
+     - trim_code and trim_reached, 10 samples at every corner
+     - first run pending
+   * - DR-10
+     - minor
+     - 45 trims (3 plain, 30 mismatch, 12 drift) of 8 transients each take
+       about 84 CPU-minutes, about 28 minutes of CI with layout and flow. A
+       planted fault judged on a trim or drift row reruns every corner and
+       overruns.
+     - The trim command predicts the code from the array's DC sweep and one
+       ramp transient, then steps until the error changes sign and keeps the
+       nearer code, about 3 transients per trim. Faults aim at short benches
+       only (loop, array, osc, powerdown).
+     - time per bench from the first whole run's report, whole CI 30 minutes
+       or less
+     - first run pending
+
+2. Second review
+================
+
+A second review of the plan found the three cases below (SR-1 to SR-3). Their
+fixes are not yet in the architecture, and each is kept as a row of the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 20 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - SR-1
+     - With EN high during the VDD ramp, RAMP can pass VREF before the
+       comparator works. A reset fired once on the comparator's rising edge
+       then never fires again, and CLK_OUT stays static while the core current
+       looks settled, so the startup row passes.
+     - The reset is held for as long as the comparator output is high, and the
+       delay of DR-7 sets only its minimum width.
+     - startup, timed to a settled CLK_OUT period and not only to a settled
+       core current
+     - first run pending
+   * - SR-2
+     - EN falling just after CLK_OUT rises cuts the high phase to a runt
+       pulse.
+     - EN passes through a latch that is transparent only while CLK_OUT is
+       low, and the oscillator stays powered until the latch clears, so the
+       last pulse is whole.
+     - a bench that steps EN low at several phases of CLK_OUT and reports the
+       shortest last pulse
+     - first run pending
+   * - SR-3
+     - The specification binds accuracy after trim and drift on the extracted
+       core, but the first configuration judges schematics.
+     - A configuration of kind analog for the drawn core bt_core runs
+       trim_accuracy and drift on its extracted netlist inside the whole
+       oscillator. trim_code stays on the schematic, and every figure names
+       the netlist it came from.
+     - trim and drift in the bt_core configuration. Until bt_core is drawn,
+       both rows stand in the pending list as not yet judged on the extracted
+       core.
+     - first run pending

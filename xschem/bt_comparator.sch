@@ -1,0 +1,186 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bt_comparator.sch  two-stage continuous-time comparator} -600 -300 0 0 0.5 0.5 {}
+T {Imported from its SPICE draft by tools/spice_to_xschem.py} -600 -250 0 0 0.3 0.3 {}
+C {iopin.sym} -500 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -500 30 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -500 60 0 0 {name=p3 lab=INP}
+C {iopin.sym} -500 90 0 0 {name=p4 lab=INM}
+C {iopin.sym} -500 120 0 0 {name=p5 lab=PBIAS}
+C {iopin.sym} -500 150 0 0 {name=p6 lab=PCAS}
+C {iopin.sym} -500 180 0 0 {name=p7 lab=RUN}
+C {iopin.sym} -500 210 0 0 {name=p8 lab=RUN_B}
+C {iopin.sym} -500 240 0 0 {name=p9 lab=OUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mtail1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {tail current, eight bias units
+one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mtailc1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=PCAS}
+C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=tail1}
+C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
+T {unit cascode} 540 60 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mtail2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=tail2}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PBIAS}
+C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
+T {one bias unit, I/4} 1140 60 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mtailc2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=PCAS}
+C {lab_pin.sym} 1820 -30 0 1 {name=l15 lab=tail2}
+C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=VDD}
+T {unit cascode} 1740 60 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mtail3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tail3}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PBIAS}
+C {lab_pin.sym} 20 270 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDD}
+T {one bias unit, I/4} -60 360 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mtailc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 330 0 1 {name=l21 lab=tail}
+C {lab_pin.sym} 580 300 0 0 {name=l22 lab=PCAS}
+C {lab_pin.sym} 620 270 0 1 {name=l23 lab=tail3}
+C {lab_pin.sym} 620 300 0 1 {name=l24 lab=VDD}
+T {unit cascode} 540 360 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mtail4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=tail4}
+C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=PBIAS}
+C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VDD}
+T {one bias unit, I/4} 1140 360 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=Mtailc4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 330 0 1 {name=l29 lab=tail}
+C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=PCAS}
+C {lab_pin.sym} 1820 270 0 1 {name=l31 lab=tail4}
+C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VDD}
+T {unit cascode} 1740 360 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=Mtail5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l33 lab=tail5}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=PBIAS}
+C {lab_pin.sym} 20 570 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
+T {one bias unit, I/4} -60 660 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=Mtailc5 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l37 lab=tail}
+C {lab_pin.sym} 580 600 0 0 {name=l38 lab=PCAS}
+C {lab_pin.sym} 620 570 0 1 {name=l39 lab=tail5}
+C {lab_pin.sym} 620 600 0 1 {name=l40 lab=VDD}
+T {unit cascode} 540 660 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mtail6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=tail6}
+C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=PBIAS}
+C {lab_pin.sym} 1220 570 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=VDD}
+T {one bias unit, I/4} 1140 660 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=Mtailc6 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} 1780 600 0 0 {name=l46 lab=PCAS}
+C {lab_pin.sym} 1820 570 0 1 {name=l47 lab=tail6}
+C {lab_pin.sym} 1820 600 0 1 {name=l48 lab=VDD}
+T {unit cascode} 1740 660 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mtail7 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l49 lab=tail7}
+C {lab_pin.sym} -20 900 0 0 {name=l50 lab=PBIAS}
+C {lab_pin.sym} 20 870 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 20 900 0 1 {name=l52 lab=VDD}
+T {one bias unit, I/4} -60 960 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mtailc7 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 580 900 0 0 {name=l54 lab=PCAS}
+C {lab_pin.sym} 620 870 0 1 {name=l55 lab=tail7}
+C {lab_pin.sym} 620 900 0 1 {name=l56 lab=VDD}
+T {unit cascode} 540 960 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mtail8 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l57 lab=tail8}
+C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=PBIAS}
+C {lab_pin.sym} 1220 870 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1220 900 0 1 {name=l60 lab=VDD}
+T {one bias unit, I/4} 1140 960 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 900 0 0 {name=Mtailc8 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l61 lab=tail}
+C {lab_pin.sym} 1780 900 0 0 {name=l62 lab=PCAS}
+C {lab_pin.sym} 1820 870 0 1 {name=l63 lab=tail8}
+C {lab_pin.sym} 1820 900 0 1 {name=l64 lab=VDD}
+T {unit cascode} 1740 960 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Minp W=192 L=0.2 nf=12 mult=1 ad=27.84 as=32.48 pd=195.48 ps=228.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=da}
+C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=INP}
+C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=tail}
+T {input pair
+offset sigma 0.95 mV at 38 um^2, short L for tail headroom} -60 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Minm W=192 L=0.2 nf=12 mult=1 ad=27.84 as=32.48 pd=195.48 ps=228.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 1 {name=l69 lab=db}
+C {lab_pin.sym} 580 1200 0 0 {name=l70 lab=INM}
+C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=tail}
+C {lab_pin.sym} 620 1200 0 1 {name=l72 lab=tail}
+T {offset sigma 0.95 mV at 38 um^2, short L for tail headroom} 540 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mloada W=2 L=0.25 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l73 lab=da}
+C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=da}
+C {lab_pin.sym} 1220 1230 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1220 1200 0 1 {name=l76 lab=VSS}
+T {diode loads
+short L keeps the diode node fast} 1140 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=Mloadb W=2 L=0.25 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l77 lab=db}
+C {lab_pin.sym} 1780 1200 0 0 {name=l78 lab=db}
+C {lab_pin.sym} 1820 1230 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1820 1200 0 1 {name=l80 lab=VSS}
+T {short L keeps the diode node fast} 1740 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mcopya W=1.5 L=0.25 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l81 lab=pgate}
+C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=da}
+C {lab_pin.sym} 20 1530 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 20 1500 0 1 {name=l84 lab=VSS}
+T {output stage
+0.75 copy of side A into the PMOS mirror} -60 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=Mcopyb W=1.5 L=0.25 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l85 lab=outn}
+C {lab_pin.sym} 580 1500 0 0 {name=l86 lab=db}
+C {lab_pin.sym} 620 1530 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 620 1500 0 1 {name=l88 lab=VSS}
+T {0.75 copy of side B, pulls OUTN low} 540 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mmirror W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l89 lab=pgate}
+C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=pgate}
+C {lab_pin.sym} 1220 1470 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VDD}
+T {small mirror diode for a fast pole} 1140 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=Msource W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=outn}
+C {lab_pin.sym} 1780 1500 0 0 {name=l94 lab=pgate}
+C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1820 1500 0 1 {name=l96 lab=VDD}
+T {matches the mirror diode} 1740 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Minvp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=OUT}
+C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=outn}
+C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDD}
+T {output inverter
+light load on OUTN} -60 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 1 {name=l101 lab=OUT}
+C {lab_pin.sym} 580 1800 0 0 {name=l102 lab=outn}
+C {lab_pin.sym} 620 1830 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 1800 0 1 {name=l104 lab=VSS}
+T {light load on OUTN} 540 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mclamp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 1 {name=l105 lab=outn}
+C {lab_pin.sym} 1180 1800 0 0 {name=l106 lab=RUN}
+C {lab_pin.sym} 1220 1770 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 1220 1800 0 1 {name=l108 lab=VDD}
+T {power-down clamp
+OUTN is held high while disabled, so OUT is a defined low with every bias unit off.
+minimum size, static hold only} 1140 1860 0 0 0.2 0.2 {layer=4}

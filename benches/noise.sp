@@ -21,7 +21,7 @@ xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
 
 * ramp current into a noiseless 10 kOhm sense resistor
 rsense  ramp ramp_s 10k noisy=0
-vsense  ramp_s 0 {vref/2}
+vsense  ramp_s 0 dc {vref/2} ac 1
 
 * comparator balanced at its threshold, input noise referred to INP
 xcmp    vdd 0 inp vref pbias pcas run run_b cmp bt_comparator

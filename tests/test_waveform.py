@@ -253,3 +253,16 @@ def test_moving_average_needs_a_record_longer_than_the_window():
     time = np.linspace(0, 100 * NS, 11)
     with pytest.raises(MeasurementError):
         waveform.moving_average(time, np.ones_like(time), 250 * NS)
+
+
+def test_high_pulses_finds_a_runt_and_drops_an_unfinished_pulse():
+    time = np.arange(0, 1000.05, 0.1) * NS
+    value = np.zeros_like(time)
+    value[(time >= 100 * NS) & (time < 225 * NS)] = 1.0
+    value[(time >= 400 * NS) & (time < 402 * NS)] = 1.0
+    value[time >= 900 * NS] = 1.0
+    starts, widths = waveform.high_pulses(time, value, 0.5)
+    assert len(widths) == 2
+    assert starts[0] == pytest.approx(99.95 * NS, abs=0.06 * NS)
+    assert widths[0] == pytest.approx(125 * NS, abs=0.11 * NS)
+    assert widths[1] == pytest.approx(2 * NS, abs=0.11 * NS)

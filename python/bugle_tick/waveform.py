@@ -20,6 +20,7 @@ __all__ = [
     "wake_time",
     "settle_time",
     "moving_average",
+    "high_pulses",
 ]
 
 EDGES = ("rise", "fall")
@@ -328,3 +329,16 @@ def moving_average(time, value, window):
     keep = time >= time[0] + window
     behind = np.interp(time[keep] - window, time, integral)
     return time[keep], (integral[keep] - behind) / window
+
+
+def high_pulses(time, value, level):
+    """(start, width) of every whole high pulse: a rise followed by a fall."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    starts, widths = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            starts.append(rise)
+            widths.append(later[0] - rise)
+    return np.array(starts), np.array(widths)

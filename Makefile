@@ -9,7 +9,7 @@ CONFIG   = signoff/bugle_tick.toml
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-.PHONY: all netlists trim-array check-generated test signoff osc clean
+.PHONY: all netlists trim-array fault-patch check-generated test signoff clock osc clean
 
 all: netlists
 
@@ -35,14 +35,23 @@ build/generated/bt_trim_array.sch: tools/gen_trim_array.py tools/spice_to_xschem
 trim-array: build/generated/bt_trim_array.sch
 	cp $< xschem/bt_trim_array.sch
 
+fault-patch:
+	$(PYTHON) tests/faults/make_swapped_trim_bits.py
+
 check-generated: build/generated/bt_trim_array.sch
 	cmp $< xschem/bt_trim_array.sch
+	@mkdir -p build/patched && rm -rf build/patched/xschem && cp -r xschem build/patched/
+	cd build/patched && patch -p1 --dry-run --quiet < ../../tests/faults/swapped_trim_bits.patch
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test: netlists check-generated
 	$(PYTHON) -m pytest -q tests
+
+# trims the oscillator at tt, 27 C, 1.8 V and prints code and frequency
+clock: netlists
+	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 osc: netlists
 	signoff sim $(CONFIG) osc --corner tt

@@ -41,7 +41,7 @@ fault-patch:
 check-generated: build/generated/bt_trim_array.sch
 	cmp $< xschem/bt_trim_array.sch
 	@mkdir -p build/patched && rm -rf build/patched/xschem && cp -r xschem build/patched/
-	cd build/patched && patch -p1 --dry-run --quiet < ../../tests/faults/swapped_trim_bits.patch
+	cd build/patched && for p in ../../tests/faults/*.patch; do patch -p1 --dry-run --quiet < $$p || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -31,8 +31,8 @@ foreach c 0 127
   let m1 = abs(@m.xvtoi.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   let m2 = abs(@m.xvtoi.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
   let m3 = abs(@m.xvtoi.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
-  let m4 = abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8[vdsat])
-  let m5 = abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8[vdsat])
+  let m4 = abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m5 = abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m6 = abs(@m.xmirror.xmmi1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmi1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m7 = abs(@m.xmirror.xmci1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmci1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m8 = abs(@m.xmirror.xmmr1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from bugle_tick import trim, waveform  # noqa: E402
@@ -84,7 +86,12 @@ class Bench:
         data = waveform.read_wrdata(self.folder / f"{name}.txt", ["v(clk)", "v(xdut.ramp)", "v(xdut.rst)"])
         time = data["time"]
         frequency = waveform.frequency(time, data["v(clk)"], vdd / 2, skip=SKIP)
-        dead = waveform.dead_time(time, data["v(xdut.ramp)"], data["v(xdut.rst)"], self.vref, vdd / 2, skip=2 * SKIP)
+        # A comparator offset below zero can turn the ramp before it reaches
+        # VREF, so the dead time is taken from VREF or from 95% of the ramp's
+        # peak in the second half of the record, whichever is lower.
+        ramp = data["v(xdut.ramp)"]
+        level = min(self.vref, 0.95 * float(np.max(ramp[time >= time[-1] / 2])))
+        dead = waveform.dead_time(time, ramp, data["v(xdut.rst)"], level, vdd / 2, skip=2 * SKIP)
         return frequency, dead
 
     # -----------------------------------------------------------------------

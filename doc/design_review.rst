@@ -25,9 +25,10 @@ of the specification was eased.
 ===========
 
 The findings of the review are listed in the table below. The four points are
-the crossings of 0 and 85 C with 1.62 and 1.98 V. No bench has run yet, so
-every status reads "first run pending" until the first signoff run gives its
-figure.
+the crossings of 0 and 85 C with 1.62 and 1.98 V. Each status gives the
+figure of the whole sign-off run of 2026-12-24 at 06:32 UTC (``signoff run
+signoff/bugle_tick.toml``, on the schematic), read from its report and its
+run folders, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,10 @@ figure.
        specification's step of about 0.4% is a description, not a limit row.
      - array (R(8) and R(119) against the trimmed R at every corner),
        trim_code and trim_reached
-     - first run pending
+     - array at tt: R(8) = 1.39 R(74), R(119) = 0.79 R(74); ff_hot trims to
+       code 10, tt to 66, but ss_cold ends at code 127 at -7.8%: missed, on the
+       pending list (the TC device saturates at ss; design note "TC device
+       saturating at ss_cold")
    * - DR-2
      - serious
      - The largest relative step is about 0.75%, at code 119. Half of it plus
@@ -61,7 +65,8 @@ figure.
        nearer.
      - model_trim_search at ss_cold, and a logic_bench case with a 0.75% step
        near code 119
-     - first run pending
+     - not built yet: the trim search logic and its model come in a later
+       step; both rows are on the pending list
    * - DR-3
      - serious
      - A replica diode gives the TC device a positive coefficient, which adds
@@ -75,7 +80,10 @@ figure.
        and ff at 0 and 85 C and budgeted at 1.3%.
      - drift at every corner and the four points, and loop (phase margin of
        the bias amplifier)
-     - first run pending
+     - partly: simulation showed 0.65 V near the device's zero-coefficient
+       point, so V_TC is 1.2 VREF, about 0.59 V (design note "TC device
+       bias"); drift at tt -1.77% (met), ff_hot -3.07%, ss_cold out of reach;
+       loop phase margin 74.5 deg or more; on the pending list
    * - DR-4
      - serious
      - The res_high_po head has no temperature coefficient in the kit. The
@@ -85,7 +93,9 @@ figure.
      - Units are 2.85 µm wide and about 4 µm long (head about 20%). The TC
        device is sized from a simulation of the real units.
      - array at 0 and 85 C (coefficient of the string)
-     - first run pending
+     - done: units 2.85 um by 3.86 um; the TC device was sized from the
+       whole loop at tt (5.5 um by 2 um); the array row runs at each
+       corner's own temperature only
    * - DR-5
      - serious
      - pfet_01v8 has a threshold of 1.05 to 1.1 V in magnitude at ss, 0 C. A
@@ -98,7 +108,11 @@ figure.
        in moderate inversion.
      - headroom (saturation), V_DS − V_DSAT ≥ 50 mV for pairs, tails and
        mirror at every corner and the four points
-     - first run pending
+     - mirror lvt as planned; the comparator's pair became pfet_01v8_lvt
+       too (pfet_01v8 left its tail cascode 226 mV short at ss_cold, design
+       note "Comparator load on RAMP"); saturation 51.6 mV or more at tt and
+       ss_cold, missed at ff_hot (-6.6 mV, mirror input cascode), on the
+       pending list
    * - DR-6
      - serious
      - ss_cold trims near codes 108 to 119, where switches sized at 5% of
@@ -110,7 +124,9 @@ figure.
        Phase margin is rechecked at code 127.
      - array at codes 8 and 119 at the four points (current change ≤ 0.3%),
        drift at ss_cold, 85 C, 1.62 V, and loop at code 127
-     - first run pending
+     - done: LSB switch 128 um; array at tt steps 0.60 to 1.34 LSB; drift at
+       ss_cold, 85 C, 1.62 V can't be judged while the ss_cold trim ends at
+       code 127
    * - DR-7
      - serious
      - Kit-cell delays grow 25 to 40% from 1.95 to 1.62 V. With 3 to 4 ns of
@@ -119,7 +135,9 @@ figure.
        I as the comparator does. Kit cells in the loop stay under 1 ns, and
        dead time has its own supply line in the drift budget.
      - osc (dead time at 1.62 and 1.98 V), drift at ss_cold, 1.62 V
-     - first run pending
+     - done: the reset extension runs on mirror bias; osc dead time at tt
+       5.2 to 9.8 ns at 1.62 V and 6.1 to 11.4 ns at 1.98 V over codes and
+       temperatures; drift at tt met, the corners missed
    * - DR-8
      - serious
      - At code 0 on ss_cold the output period is about 0.41 µs. The planned
@@ -131,7 +149,8 @@ figure.
        most two periods, 1.5 µs or less.
      - wakeup at ss_cold, code 0, 0 C, 1.62 V, printing wake_us and the first
        four periods
-     - first run pending
+     - met: wakeup 1.35 us at worst (ss_cold, code 0, 0 C, 1.62 V), 0.96 us
+       at code 127 there
    * - DR-9
      - serious
      - With the kit's PMOS matching (5.9 mV·µm for pfet_01v8, 10.9 mV·µm for
@@ -142,7 +161,11 @@ figure.
        and the pairs for 1 mV σ offset or less. The trim window keeps ±2% for
        the worst sample.
      - trim_code and trim_reached, 10 samples at every corner
-     - first run pending
+     - not done: mirror units are still 20 um^2 (W=5, L=4), and the
+       comparator's pair is 2 um^2 of pfet_01v8_lvt to keep its load off RAMP;
+       mismatch at tt spread trim codes over 50 to 83 (nominal 66), and
+       ff_hot samples reached codes 0 and 3; trim_code and trim_reached on the
+       pending list
    * - DR-10
      - minor
      - 45 trims (3 plain, 30 mismatch, 12 drift) of 8 transients each take
@@ -155,14 +178,16 @@ figure.
        only (loop, array, osc, powerdown).
      - time per bench from the first whole run's report, whole CI 30 minutes
        or less
-     - first run pending
+     - trims took 3 to 5 transients each; the whole sign-off run took 26
+       minutes on 8 cores; both faults aim at short benches (array, enoff)
 
 2. Second review
 ================
 
-A second review of the plan found the three cases below (SR-1 to SR-3). Their
-fixes are not yet in the architecture, and each is kept as a row of the
-project.
+A second review of the plan found the three cases below (SR-1 to SR-3). The
+first two held for the plan and are fixed in the clock logic, each with a row
+of the project's own configuration; the third stands on the pending list
+until the core is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +207,8 @@ project.
        delay of DR-7 sets only its minimum width.
      - startup, timed to a settled CLK_OUT period and not only to a settled
        core current
-     - first run pending
+     - fixed: startup_clock 0.54 us at worst (ss_cold, 0 C, 1.98 V), RAMP
+       starting at 0.8 V
    * - SR-2
      - EN falling just after CLK_OUT rises cuts the high phase to a runt
        pulse.
@@ -191,7 +217,9 @@ project.
        last pulse is whole.
      - a bench that steps EN low at several phases of CLK_OUT and reports the
        shortest last pulse
-     - first run pending
+     - fixed: last_pulse 100.0% or more, no pulse after EN falls, at every
+       corner and point; the planted fault enable_bypasses_latch drops
+       last_pulse to 2.3%
    * - SR-3
      - The specification binds accuracy after trim and drift on the extracted
        core, but the first configuration judges schematics.
@@ -202,4 +230,4 @@ project.
      - trim and drift in the bt_core configuration. Until bt_core is drawn,
        both rows stand in the pending list as not yet judged on the extracted
        core.
-     - first run pending
+     - not built yet: on the pending list (bt_core, extracted_core_rows)

@@ -112,52 +112,58 @@ C {lab_pin.sym} 1780 900 0 0 {name=l62 lab=PCAS}
 C {lab_pin.sym} 1820 870 0 1 {name=l63 lab=tail8}
 C {lab_pin.sym} 1820 900 0 1 {name=l64 lab=VDD}
 T {unit cascode} 1740 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Minp W=192 L=0.2 nf=12 mult=1 ad=27.84 as=32.48 pd=195.48 ps=228.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=da}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=INP}
 C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=tail}
 T {input pair
-offset sigma 0.95 mV at 38 um^2, short L for tail headroom} -60 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Minm W=192 L=0.2 nf=12 mult=1 ad=27.84 as=32.48 pd=195.48 ps=228.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+lvt for tail headroom at ss, 0 C, 1.62 V (std Vt left the tail
+cascode 226 mV short); small gate so that RAMP sees little
+charge: block bench at tt drew 23 to 34 nA over 0 to 85 C
+(first cut W=192 L=0.2 drew 0.17 to 0.42 uA)} -60 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Minm W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 1 {name=l69 lab=db}
 C {lab_pin.sym} 580 1200 0 0 {name=l70 lab=INM}
 C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 620 1200 0 1 {name=l72 lab=tail}
-T {offset sigma 0.95 mV at 38 um^2, short L for tail headroom} 540 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mloada W=2 L=0.25 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matches the RAMP side} 540 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mloada W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l73 lab=da}
 C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=da}
 C {lab_pin.sym} 1220 1230 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l76 lab=VSS}
 T {diode loads
-short L keeps the diode node fast} 1140 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=Mloadb W=2 L=0.25 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+lvt keeps the drain of the pair low enough
+for saturation at ff, 85 C; L=0.5 to match the copies} 1140 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=Mloadb W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l77 lab=db}
 C {lab_pin.sym} 1780 1200 0 0 {name=l78 lab=db}
 C {lab_pin.sym} 1820 1230 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1820 1200 0 1 {name=l80 lab=VSS}
-T {short L keeps the diode node fast} 1740 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mcopya W=1.5 L=0.25 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matches side A} 1740 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Mcopya W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l81 lab=pgate}
 C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=da}
 C {lab_pin.sym} 20 1530 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l84 lab=VSS}
 T {output stage
-0.75 copy of side A into the PMOS mirror} -60 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=Mcopyb W=1.5 L=0.25 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+0.75x copy of side A into the PMOS mirror;
+L=0.5 here and L=1 in the mirror cut the trip point's shift
+from 1.62 to 1.98 V from 7.8 to 4.8 mV (block bench, tt)} -60 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=Mcopyb W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l85 lab=outn}
 C {lab_pin.sym} 580 1500 0 0 {name=l86 lab=db}
 C {lab_pin.sym} 620 1530 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 620 1500 0 1 {name=l88 lab=VSS}
-T {0.75 copy of side B, pulls OUTN low} 540 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mmirror W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.75x copy of side B, pulls OUTN low} 540 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 1 {name=l89 lab=pgate}
 C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=pgate}
 C {lab_pin.sym} 1220 1470 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VDD}
-T {small mirror diode for a fast pole} 1140 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=Msource W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1 for output resistance} 1140 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=Msource W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=outn}
 C {lab_pin.sym} 1780 1500 0 0 {name=l94 lab=pgate}
 C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=VDD}

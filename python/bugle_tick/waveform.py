@@ -335,10 +335,7 @@ def high_pulses(time, value, level):
     """(start, width) of every whole high pulse: a rise followed by a fall."""
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
-    starts, widths = [], []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            starts.append(rise)
-            widths.append(later[0] - rise)
-    return np.array(starts), np.array(widths)
+    follow = np.searchsorted(falls, rises, side="right")
+    whole = follow < len(falls)
+    starts = rises[whole]
+    return starts, falls[follow[whole]] - starts

@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 LEAVES  := bt_vtoi bt_trim_array bt_ramp bt_mirror bt_comparator bt_clock_logic
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 CONFIG   = signoff/bugle_tick.toml
 
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-.PHONY: all netlists trim-array fault-patch check-generated test signoff clock osc clean
+.PHONY: all netlists trim-array check-generated test signoff clock osc clean layout layout-png
 
 all: netlists
 
@@ -35,13 +36,26 @@ build/generated/bt_trim_array.sch: tools/gen_trim_array.py tools/spice_to_xschem
 trim-array: build/generated/bt_trim_array.sch
 	cp $< xschem/bt_trim_array.sch
 
-fault-patch:
-	$(PYTHON) tests/faults/make_swapped_trim_bits.py
-
 check-generated: build/generated/bt_trim_array.sch
 	cmp $< xschem/bt_trim_array.sch
-	@mkdir -p build/patched && rm -rf build/patched/xschem && cp -r xschem build/patched/
+	@mkdir -p build/patched && rm -rf build/patched/xschem build/patched/layout && cp -r xschem layout build/patched/
 	cd build/patched && for p in ../../tests/faults/*.patch; do patch -p1 --dry-run --quiet < $$p || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+layout: build/gds/bt_core.gds
+
+# magic runs in build/gds, so that its side files stay there; a Tcl error
+# leaves no GDS, because the old one is removed first
+build/gds/bt_core.gds: layout/bt_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > bt_core.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/bt_core.log; echo "no $@"; exit 1; }
+
+layout-png: build/gds/bt_core.gds
+	$(PYTHON) tools/layout_png.py $< doc/bt_core_layout.png
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -17,11 +17,18 @@ bt2   t2 0 v = {vdd} * (floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
 bt1   t1 0 v = {vdd} * (floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
 bt0   t0 0 v = {vdd} * (floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
 
-xvtoi   vdd 0 vref vr vr pbias itail itc isu vtc vtap vtap run run_b bt_vtoi
-xarray  0 vr vtc t6 t5 t4 t3 t2 t1 t0 bt_trim_array
+xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
+vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
 xcmp    vdd 0 ramp vref pbias pcas run run_b cmp bt_comparator
 vramp   ramp 0 {vref/2}
+
+* Six bits can flip between adjacent codes, and with the default limit a
+* point that fails to converge keeps a stale current and shows a false step.
+.options itl1=1000 itl2=1000
+* a first guess near the working point, since the extracted core at ss, 0 C
+* otherwise spends minutes in gmin stepping
+.nodeset v(vr)=0.49 v(vtap)=0.49 v(pbias)={vdd-0.8} v(itail)={vdd-0.25} v(itc)={vdd-0.25} v(isu)={vdd} v(pcas)={vdd-1.1}
 
 .control
 dc vcode 0 127 1

@@ -10,6 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from bugle_tick import waveform  # noqa: E402
 
+PHASES    = (0.1, 0.3, 0.5, 0.7, 0.9)     # planned in the deck
+TOLERANCE = 0.05
+
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = waveform.read_wrdata(folder / "enoff", ["v(clk)", "v(en)"])
@@ -31,6 +34,16 @@ late = sum(1 for start in starts
 last = [widths[starts < fall][-1] for fall in falls if np.any(starts < fall)]
 if len(last) != len(falls):
     raise SystemExit(f"{len(falls)} enable falls but {len(last)} pulses before them")
+
+# the deck plans its falls from a first transient, so check where they
+# landed; the first fall ends a conditioning wake and has no planned phase
+if len(falls) != len(PHASES) + 1:
+    raise SystemExit(f"{len(falls)} enable falls, expected {len(PHASES) + 1}")
+phases = waveform.phases(time, clock, vdd / 2, falls[1:])
+for number, (phase, planned) in enumerate(zip(phases, PHASES), start=1):
+    print(f"fall_phase_{number} = {phase:.3f}")
+    if abs(phase - planned) > TOLERANCE:
+        raise SystemExit(f"enable fall {number} at phase {phase:.3f}, planned {planned}")
 
 print(f"high_ns = {typical * 1e9:.3f}")
 print(f"last_pulse_pct = {np.min(last) / typical * 100:.3f}")

@@ -16,21 +16,22 @@ vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0   t0 0 {vdd*(code-2*floor(code/2))}
 
 * RAMP held at the threshold, the top of its swing, and the comparator balanced
-xvtoi   vdd 0 vref vr vr pbias itail itc isu vtc vtap vtap run run_b bt_vtoi
-xarray  0 vr vtc t6 t5 t4 t3 t2 t1 t0 bt_trim_array
+xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
+vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
 xcmp    vdd 0 ramp vref pbias pcas run run_b cmp bt_comparator
 vramp   ramp 0 {vref}
+.options itl1=1000 itl2=1000
+* a first guess near the working point, since the extracted core at ss, 0 C
+* otherwise spends minutes in gmin stepping
+.nodeset v(vr)=0.49 v(vtap)=0.49 v(pbias)={vdd-0.8} v(itail)={vdd-0.25} v(itc)={vdd-0.25} v(isu)={vdd} v(pcas)={vdd-1.1}
 
 .control
+set width=1000
 foreach c 0 127
   alterparam code=$c
   reset
   op
-  let m0 = abs(@m.xvtoi.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-  let m1 = abs(@m.xvtoi.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-  let m2 = abs(@m.xvtoi.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-  let m3 = abs(@m.xvtoi.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
   let m4 = abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m5 = abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m6 = abs(@m.xmirror.xmmi1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmi1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -41,19 +42,7 @@ foreach c 0 127
   let m11 = abs(@m.xmirror.xmmtc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m12 = abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m13 = abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let worst = m0
-  if m1 < worst
-    let worst = m1
-  end
-  if m2 < worst
-    let worst = m2
-  end
-  if m3 < worst
-    let worst = m3
-  end
-  if m4 < worst
-    let worst = m4
-  end
+  let worst = m4
   if m5 < worst
     let worst = m5
   end
@@ -81,14 +70,6 @@ foreach c 0 127
   if m13 < worst
     let worst = m13
   end
-  let m0_mv = m0*1000
-  echo "margin_xvtoi_xmp1_mv = $&m0_mv"
-  let m1_mv = m1*1000
-  echo "margin_xvtoi_xmp2_mv = $&m1_mv"
-  let m2_mv = m2*1000
-  echo "margin_xvtoi_xmp3_mv = $&m2_mv"
-  let m3_mv = m3*1000
-  echo "margin_xvtoi_xmp4_mv = $&m3_mv"
   let m4_mv = m4*1000
   echo "margin_xcmp_xminp_mv = $&m4_mv"
   let m5_mv = m5*1000
@@ -109,8 +90,11 @@ foreach c 0 127
   echo "margin_xcmp_xmtail1_mv = $&m12_mv"
   let m13_mv = m13*1000
   echo "margin_xcmp_xmtailc1_mv = $&m13_mv"
-  let margin_mv = worst*1000
-  echo "margin_mv = $&margin_mv"
+  let margin_blocks_mv = worst*1000
+  echo "margin_blocks_mv = $&margin_blocks_mv"
+  * core devices are renumbered once drawn, so the post script finds them by net
+  echo "headroom_code = $c"
+  show m : vds vdsat vgs vth
 end
 .endc
 .end

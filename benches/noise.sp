@@ -15,8 +15,10 @@ vt2   t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0   t0 0 {vdd*(code-2*floor(code/2))}
 
-xvtoi   vdd 0 vref vr vr pbias itail itc isu vtc vtap vtap run run_b bt_vtoi
-xarray  0 vr vtc t6 t5 t4 t3 t2 t1 t0 bt_trim_array
+* the core's own ramp capacitor is parked, so only the sense resistor loads the mirror
+xcore   vdd 0 vref pbias itail itc isu rampc rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
+vrst    rst 0 0
+vrampc  rampc 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
 
 * ramp current into a noiseless 10 kOhm sense resistor
@@ -26,6 +28,11 @@ vsense  ramp_s 0 dc {vref/2} ac 1
 * comparator balanced at its threshold, input noise referred to INP
 xcmp    vdd 0 inp vref pbias pcas run run_b cmp bt_comparator
 vinp    inp 0 dc {vref} ac 1
+
+.options itl1=1000 itl2=1000
+* a first guess near the working point, since the extracted core at ss, 0 C
+* otherwise spends minutes in gmin stepping
+.nodeset v(vr)=0.49 v(vtap)=0.49 v(pbias)={vdd-0.8} v(itail)={vdd-0.25} v(itc)={vdd-0.25} v(isu)={vdd} v(pcas)={vdd-1.1}
 
 .control
 set wr_singlescale

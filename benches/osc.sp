@@ -1,5 +1,4 @@
 * osc.sp  free-running oscillator at trim codes 0, 64 and 127
-.include $ROOT/spice/bt_core.spice
 .include $ROOT/spice/bugle_tick.spice
 .param code=0
 .include $ROOT/benches/stimulus.spice

@@ -35,7 +35,6 @@ class Bench:
             f"* {name}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT}/spice/bt_core.spice",
             f".include {ROOT}/spice/bugle_tick.spice",
             f".param vdd={vdd}",
             ".options num_threads=1",

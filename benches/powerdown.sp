@@ -1,5 +1,4 @@
 * powerdown.sp  supply current with enable low
-.include $ROOT/spice/bt_core.spice
 .include $ROOT/spice/bugle_tick.spice
 .param code=64
 .include $ROOT/benches/stimulus.spice

@@ -1,5 +1,4 @@
 * startup.sp  supply ramped in 10 us with enable tied high
-.include $ROOT/spice/bt_core.spice
 .include $ROOT/spice/bugle_tick.spice
 .param code=64
 .include $ROOT/benches/stimulus.spice
@@ -15,8 +14,8 @@ ren   vdd  en 1k
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(clk) v(xdut.xcore.vr) v(vdd)
+save v(clk) v(xdut.vr) v(vdd)
 tran 0.1n 15u 0 0.25n uic
-wrdata startup.txt v(clk) v(xdut.xcore.vr) v(vdd)
+wrdata startup.txt v(clk) v(xdut.vr) v(vdd)
 .endc
 .end

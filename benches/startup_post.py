@@ -13,11 +13,11 @@ PERIOD   = 250e-9               # V_R ripples at the clock rate
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
-data = waveform.read_wrdata(folder / "startup.txt", ["v(clk)", "v(xdut.xcore.vr)"])
+data = waveform.read_wrdata(folder / "startup.txt", ["v(clk)", "v(xdut.vr)"])
 time = data["time"]
 
 # V_R sets the core current through a fixed code
-centre, mean = waveform.moving_average(time, data["v(xdut.xcore.vr)"], PERIOD)
+centre, mean = waveform.moving_average(time, data["v(xdut.vr)"], PERIOD)
 core = waveform.settle_time(centre, mean, RAMP_END, 0.01)
 clock = waveform.wake_time(time, data["v(clk)"], vdd / 2, RAMP_END, tolerance=0.01)
 print(f"core_settle_us = {core * 1e6:.4f}")

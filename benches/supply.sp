@@ -1,5 +1,4 @@
 * supply.sp  average supply current, enabled, trim code 127
-.include $ROOT/spice/bt_core.spice
 .include $ROOT/spice/bugle_tick.spice
 .param code=127
 .include $ROOT/benches/stimulus.spice

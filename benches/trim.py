@@ -12,6 +12,7 @@ print(f"code = {result.code}")
 print(f"error_pct = {result.error_pct:.4f}")
 print(f"freq_mhz = {result.frequency / 1e6:.6f}")
 print(f"simulations = {bench.runs}")
+print(f"searched_codes = {len(result.tried)}")
 if not result.reached:
-    print("trim: the end of the code range was reached before the error changed sign")
+    print(f"trim: 4.000 MHz lies beyond the code range, ended on code {result.code}")
 sys.exit(0)

@@ -1,5 +1,4 @@
 * wakeup.sp  enable stepped with 1 ns edges at trim codes 0 and 127
-.include $ROOT/spice/bt_core.spice
 .include $ROOT/spice/bugle_tick.spice
 .param code=0
 .include $ROOT/benches/stimulus.spice

@@ -1,9 +1,11 @@
 * ---------------------------------------------------------------------------
 * bt_core.spice  drawn core: V-to-I, trim array, ramp
 * ---------------------------------------------------------------------------
+* The V-to-I feedback inputs VFB and VTFB are ports, closed on VR and VTAP one
+* level up, so that the loop bench can open both loops on the drawn core.
 .subckt bt_core VDD VSS VREF IOUT ITAIL ITC ISU RAMP RST RUN RUN_B
-+ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xvtoi  VDD VSS VREF vr vr IOUT ITAIL ITC ISU vtc vtap vtap RUN RUN_B bt_vtoi
-xarray VSS vr vtc TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bt_trim_array
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VR VFB VTAP VTFB
+xvtoi  VDD VSS VREF VR VFB IOUT ITAIL ITC ISU vtc VTAP VTFB RUN RUN_B bt_vtoi
+xarray VSS VR vtc TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bt_trim_array
 xramp  VSS RAMP RST bt_ramp
 .ends bt_core

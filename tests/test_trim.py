@@ -58,10 +58,57 @@ def linear_oscillator(crossing, calls):
     return measure
 
 
-@pytest.mark.parametrize("start, crossing, expected", [
-    (45, 50.3, 50), (56, 50.3, 50), (45, 50.7, 51), (56, 50.7, 51),
+def saturating_oscillator(crossing, calls, rise=800, ripple=500):
+    # 0.56% per code up to code 110, then almost flat and not monotonic, as a
+    # device leaving triode leaves the top codes
+    def measure(code):
+        calls.append(code)
+        if code <= 110:
+            return TARGET * (1 + 0.0056 * (code - crossing))
+        knee = TARGET * (1 + 0.0056 * (110 - crossing))
+        return knee + rise * (code - 110) + ripple * (-1) ** code
+    return measure
+
+
+def binary_oscillator(crossing, calls):
+    # weights 0.35% to 29.6% with errors, 4% down at the carry into code 64
+    weights = np.array([0.0035, 0.0154, 0.0190, 0.0459, 0.1000, 0.1523, 0.2961])
+    codes = np.arange(128)
+    relative = ((codes[:, None] >> np.arange(7)) & 1) @ weights
+    offset = np.interp(crossing, codes, relative)
+    def measure(code):
+        calls.append(code)
+        return TARGET * (1 + relative[code] - offset)
+    return measure
+
+
+def assert_nearer_of_bracket(result, target):
+    errors = {code: frequency - target for code, frequency in result.tried}
+    partner = [code for code in (result.code - 1, result.code + 1)
+               if code in errors and errors[code] * errors[result.code] < 0]
+    assert partner
+    assert abs(errors[result.code]) <= min(abs(errors[code]) for code in partner)
+
+
+def expected_code(measure):
+    # nearer end of the first sign change, lower code on a tie
+    errors = np.array([measure(code) - TARGET for code in range(128)])
+    if np.all(errors < 0):
+        return 127, False
+    if np.all(errors > 0):
+        return 0, False
+    above = int(np.argmax(errors >= 0))
+    if above == 0 or errors[above] == 0:
+        return above, True
+    below = above - 1
+    return (below if -errors[below] <= errors[above] else above), True
+
+
+@pytest.mark.parametrize("start, crossing, expected, calls_expected", [
+    (45, 50.3, 50, [45, 46, 51, 50]), (56, 50.3, 50, [56, 55, 50, 51]),
+    (45, 50.7, 51, [45, 46, 51, 50]), (56, 50.7, 51, [56, 55, 50, 51]),
 ])
-def test_search_from_either_side(start, crossing, expected):
+def test_search_from_either_side(start, crossing, expected, calls_expected):
     calls = []
     result = trim.search_code(linear_oscillator(crossing, calls), start, TARGET)
     assert result.code == expected
@@ -70,18 +117,31 @@ def test_search_from_either_side(start, crossing, expected):
     assert result.error_pct == pytest.approx(
         100 * 4e3 * (expected - crossing) / TARGET, rel=1e-9)
 
-    # one step at a time toward the crossing, each code measured once
-    stop = 51 if start < crossing else 50
-    step = 1 if start < stop else -1
-    assert calls == list(range(start, stop + step, step))
+    # one step for the slope, then the codes either side of the predicted
+    # crossing, each measured once
+    assert calls == calls_expected
     assert [code for code, _ in result.tried] == calls
     assert result.frequency == dict(result.tried)[expected]
 
 
-@pytest.mark.parametrize("start", [50, 51])
+@pytest.mark.parametrize("start, crossing, calls_expected", [
+    (48, 50.3, [48, 49, 51, 50]), (53, 50.3, [53, 52, 50, 51]),
+    (49, 50.7, [49, 50, 51]), (52, 50.7, [52, 51, 50]),
+])
+def test_search_near_start(start, crossing, calls_expected):
+    calls = []
+    result = trim.search_code(linear_oscillator(crossing, calls), start, TARGET)
+    assert calls == calls_expected
+    assert result.code == round(crossing)
+    assert result.reached
+
+
+@pytest.mark.parametrize("start", [50, 51, 0, 127])
 def test_search_tie_keeps_lower_code(start):
-    table = {50: TARGET - 4e3, 51: TARGET + 4e3}
-    assert trim.search_code(table.__getitem__, start, TARGET).code == 50
+    # a far start reaches the tie by bisection
+    def measure(code):
+        return TARGET + 4e3 * (code - 50.5)
+    assert trim.search_code(measure, start, TARGET).code == 50
 
 
 def test_search_exact_hit():
@@ -92,23 +152,99 @@ def test_search_exact_hit():
 
 
 @pytest.mark.parametrize("start, crossing, expected", [
-    (120, 140.0, 127), (5, -10.0, 0),
+    (120, 140.0, 127), (5, -10.0, 0), (0, 140.0, 127), (127, -10.0, 0),
+    (64, 127.6, 127), (64, -0.6, 0),
 ])
 def test_search_end_of_range(start, crossing, expected):
     calls = []
     result = trim.search_code(linear_oscillator(crossing, calls), start, TARGET)
     assert result.code == expected
     assert not result.reached
-    assert len(calls) == abs(expected - start) + 1
+    assert result.error_pct == pytest.approx(
+        100 * 4e3 * (expected - crossing) / TARGET, rel=1e-9)
+    assert expected in calls
+    assert len(calls) == len(set(calls)) <= 10
 
 
-def test_search_limit_and_bad_frequency():
-    # 40 to 51 is exactly 12 measurements
-    with pytest.raises(MeasurementError):
-        trim.search_code(linear_oscillator(50.3, []), 39, TARGET)
+def test_search_first_guess_40_codes_off_on_a_flat_top():
+    # the case that stopped the stepping search: start at 120, 12 steps down
+    # without a sign change
     calls = []
-    result = trim.search_code(linear_oscillator(50.3, calls), 40, TARGET)
-    assert result.code == 50 and len(calls) == 12
+    measure = saturating_oscillator(80.4, calls)
+    result = trim.search_code(measure, 120, TARGET)
+    assert (result.code, result.reached) == (80, True)
+    assert result.error_pct == pytest.approx(-0.0056 * 0.4 * 100, rel=1e-9)
 
+    # the flat top predicts no near crossing, so the third code is a midpoint
+    assert calls[:3] == [120, 119, 59]
+    assert len(calls) == len(set(calls)) <= 10
+
+
+@pytest.mark.parametrize("start", [0, 64, 111, 120, 127])
+def test_search_target_on_the_flat_top(start):
+    # the crossing lies among the non-monotonic top codes
+    calls = []
+    measure = saturating_oscillator(100.0, calls)
+    top = [measure(code) for code in range(128)]
+    target = (top[118] + top[119]) / 2
+    calls.clear()
+    result = trim.search_code(measure, start, target)
+    assert result.reached and len(calls) <= 10
+    assert_nearer_of_bracket(result, target)
+
+
+def test_search_exactly_flat_top():
+    calls = []
+    measure = saturating_oscillator(80.4, calls, rise=0, ripple=0)
+    result = trim.search_code(measure, 120, TARGET)
+    assert (result.code, result.reached) == (80, True)
+    assert len(calls) <= 10
+
+
+@pytest.mark.parametrize("crossing", [58.3, 95.5])
+def test_search_misleading_steps_keep_the_limit(crossing):
+    # uneven weights send the step to the crossing astray, so only the
+    # reserve for a bisection keeps the count
+    for start in range(128):
+        calls = []
+        result = trim.search_code(binary_oscillator(crossing, calls), start, TARGET)
+        assert len(calls) == len(set(calls)) <= 10, (start, calls)
+        assert result.reached
+        assert_nearer_of_bracket(result, TARGET)
+
+
+LINEAR_CROSSINGS = [-3.0, 0.2, 0.6, 12.5, 50.3, 50.7, 99.5, 126.6, 127.2, 140.0]
+SATURATING_CROSSINGS = [-3.0, 0.2, 12.5, 50.5, 80.4, 99.5]
+
+
+@pytest.mark.parametrize("curve, crossing",
+                         [("linear", crossing) for crossing in LINEAR_CROSSINGS]
+                         + [("saturating", crossing) for crossing in SATURATING_CROSSINGS])
+def test_search_at_most_10_measurements(curve, crossing):
+    oscillator = linear_oscillator if curve == "linear" else saturating_oscillator
+    reference = expected_code(oscillator(crossing, []))
+    for start in range(128):
+        calls = []
+        result = trim.search_code(oscillator(crossing, calls), start, TARGET)
+        assert len(calls) == len(set(calls)) <= 10, (start, calls)
+        assert (result.code, result.reached) == reference, (start, calls)
+
+
+@pytest.mark.parametrize("bad_code", [64, 63, 31])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -1.0, 0.0, None, "garbled"])
+def test_search_garbled_measurement_fails(bad_code, bad):
+    # start, first step and first midpoint of a crossing 44 codes below
+    calls = []
+    good = linear_oscillator(20.3, [])
+    def measure(code):
+        calls.append(code)
+        return bad if code == bad_code else good(code)
     with pytest.raises(MeasurementError):
-        trim.search_code(lambda code: float("nan"), 64, TARGET)
+        trim.search_code(measure, 64, TARGET)
+    assert calls[-1] == bad_code
+
+
+@pytest.mark.parametrize("limit", [7, 0])
+def test_search_limit_below_a_bisection(limit):
+    with pytest.raises(MeasurementError):
+        trim.search_code(linear_oscillator(50.3, []), 64, TARGET, limit=limit)

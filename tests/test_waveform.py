@@ -266,3 +266,43 @@ def test_high_pulses_finds_a_runt_and_drops_an_unfinished_pulse():
     assert starts[0] == pytest.approx(99.95 * NS, abs=0.06 * NS)
     assert widths[0] == pytest.approx(125 * NS, abs=0.11 * NS)
     assert widths[1] == pytest.approx(2 * NS, abs=0.11 * NS)
+
+
+def test_phases_of_instants_against_rises():
+    # 40% duty, so a phase taken from falls would come out 0.4 lower; the
+    # clock stops after its last rise and the last instant still counts
+    rises = (20 + 250 * np.arange(6)) * NS
+    falls = rises + 100 * NS
+    time, out = clock(rises, falls, 1600 * NS)
+    expected = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
+    instants = rises[[1, 2, 3, 4, 5]] + expected * 250 * NS
+    assert np.allclose(waveform.phases(time, out, 0.9, instants), expected,
+                       rtol=0, atol=1e-9)
+
+    # periods of 200 and 300 ns, in both orders
+    rises = np.array([20, 220, 520, 720]) * NS
+    time, out = clock(rises, rises + 50 * NS, 1000 * NS)
+    instants = np.array([280, 780]) * NS
+    assert np.allclose(waveform.phases(time, out, 0.9, instants),
+                       [60 / 200, 60 / 200], rtol=0, atol=1e-9)
+    instants = np.array([580]) * NS
+    assert np.allclose(waveform.phases(time, out, 0.9, instants),
+                       [60 / 300], rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize("instants", [
+    [100 * NS], [np.nan], [[300 * NS]], ["late"],
+], ids=["before the second rise", "nan", "nested", "text"])
+def test_phases_rejects(instants):
+    rises = (20 + 250 * np.arange(4)) * NS
+    time, out = clock(rises, rises + 100 * NS, 1000 * NS)
+    with pytest.raises(MeasurementError):
+        waveform.phases(time, out, 0.9, instants)
+
+
+def test_phases_rejects_a_garbled_trace():
+    rises = (20 + 250 * np.arange(4)) * NS
+    time, out = clock(rises, rises + 100 * NS, 1000 * NS)
+    out[len(out) // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        waveform.phases(time, out, 0.9, [900 * NS])

@@ -13,16 +13,21 @@ import sys
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-UNIT_W, UNIT_L = 2.85, 3.86         # about 0.58 kOhm, head 20% of it
-FIXED_UNITS    = 77                 # puts the tt trim code near 74
+UNIT_W         = 2.85               # a standard res_high_po width
+SEGMENT_L      = 0.52               # near the shortest that Magic's rules take, head 56%
+SEGMENTS       = 3                  # segments in series, about 0.6 kOhm a unit
+FIXED_UNITS    = 95                 # centres ss_cold and ff_hot on the trim window
 LSB_SWITCH_W   = 128                # R_on of bit k under 1% of its segment
 SWITCH_L       = 0.15
-TC_W, TC_L     = 5.5, 2             # about 17% of R_tt at V_TC = 1.2 VREF
+TC_W, TC_L     = 16, 2              # wide, so V_DS stays under half its overdrive at ss, 0 C
 
 
 def unit(lines, name, top, bottom, note):
     lines.append(f"* {note}")
-    lines.append(f"x{name} {top} {bottom} VSS sky130_fd_pr__res_high_po W={UNIT_W} L={UNIT_L}")
+    nodes = [top] + [f"{name}_{index}" for index in range(1, SEGMENTS)] + [bottom]
+    for index in range(SEGMENTS):
+        lines.append(f"x{name}{'abcdefgh'[index]} {nodes[index]} {nodes[index + 1]} VSS "
+                     f"sky130_fd_pr__res_high_po W={UNIT_W} L={SEGMENT_L}")
 
 
 def switch(lines, bit, top, bottom):
@@ -58,11 +63,9 @@ def main():
         switch(lines, bit, top, node)
 
     diffusion = TC_W * 0.29
-    lines.append("* triode, negative TC cancels the string at tt")
+    lines.append("* triode TC device, gate at 1.2 VREF")
     lines.append(f"xtc {node} VTC VSS VSS sky130_fd_pr__nfet_01v8_lvt W={TC_W} L={TC_L} nf=1 "
                  f"ad={diffusion:.3f} as={diffusion:.3f} pd={2 * (TC_W + 0.29):.2f} ps={2 * (TC_W + 0.29):.2f}")
-    lines.append("* wire-load estimate, string routing")
-    lines.append("cw1 TOP VSS 40f")
     lines.append(".ends")
     with open(sys.argv[1], "w") as handle:
         handle.write("\n".join(lines) + "\n")

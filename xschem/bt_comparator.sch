@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail current, eight bias units
+T {tail current, nine bias units (2.25 I)
 one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mtailc1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l5 lab=tail}
@@ -112,81 +112,126 @@ C {lab_pin.sym} 1780 900 0 0 {name=l62 lab=PCAS}
 C {lab_pin.sym} 1820 870 0 1 {name=l63 lab=tail8}
 C {lab_pin.sym} 1820 900 0 1 {name=l64 lab=VDD}
 T {unit cascode} 1740 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=da}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=INP}
-C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mtail9 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=tail9}
+C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=PBIAS}
+C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=VDD}
+T {one bias unit, I/4} -60 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Mtailc9 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 1 {name=l69 lab=tail}
+C {lab_pin.sym} 580 1200 0 0 {name=l70 lab=PCAS}
+C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=tail9}
+C {lab_pin.sym} 620 1200 0 1 {name=l72 lab=VDD}
+T {unit cascode} 540 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l73 lab=da}
+C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=INP}
+C {lab_pin.sym} 1220 1170 0 1 {name=l75 lab=tail}
+C {lab_pin.sym} 1220 1200 0 1 {name=l76 lab=tail}
 T {input pair
-lvt for tail headroom at ss, 0 C, 1.62 V (std Vt left the tail
-cascode 226 mV short); small gate so that RAMP sees little
-charge: block bench at tt drew 23 to 34 nA over 0 to 85 C
-(first cut W=192 L=0.2 drew 0.17 to 0.42 uA)} -60 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Minm W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 1 {name=l69 lab=db}
-C {lab_pin.sym} 580 1200 0 0 {name=l70 lab=INM}
-C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=tail}
-C {lab_pin.sym} 620 1200 0 1 {name=l72 lab=tail}
-T {matches the RAMP side} 540 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mloada W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l73 lab=da}
-C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=da}
-C {lab_pin.sym} 1220 1230 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1220 1200 0 1 {name=l76 lab=VSS}
-T {diode loads
-lvt keeps the drain of the pair low enough
-for saturation at ff, 85 C; L=0.5 to match the copies} 1140 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=Mloadb W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 1 {name=l77 lab=db}
-C {lab_pin.sym} 1780 1200 0 0 {name=l78 lab=db}
-C {lab_pin.sym} 1820 1230 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1820 1200 0 1 {name=l80 lab=VSS}
-T {matches side A} 1740 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Mcopya W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l81 lab=pgate}
+lvt for tail headroom at ss, 0 C, 1.62 V; gate kept at 2 um^2
+because a larger gate on RAMP changes its charge with temperature} 1140 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=Minm W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=l77 lab=db}
+C {lab_pin.sym} 1780 1200 0 0 {name=l78 lab=INM}
+C {lab_pin.sym} 1820 1170 0 1 {name=l79 lab=tail}
+C {lab_pin.sym} 1820 1200 0 1 {name=l80 lab=tail}
+T {matches the RAMP side} 1740 1260 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Mloada W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l81 lab=da}
 C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=da}
 C {lab_pin.sym} 20 1530 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l84 lab=VSS}
-T {output stage
-0.75x copy of side A into the PMOS mirror;
-L=0.5 here and L=1 in the mirror cut the trip point's shift
-from 1.62 to 1.98 V from 7.8 to 4.8 mV (block bench, tt)} -60 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=Mcopyb W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 1 {name=l85 lab=outn}
+T {diode loads
+lvt keeps the pair saturated at ff, 85 C;
+1 um fingers, the unit of every NMOS copy} -60 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=Mloadb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l85 lab=db}
 C {lab_pin.sym} 580 1500 0 0 {name=l86 lab=db}
 C {lab_pin.sym} 620 1530 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 620 1500 0 1 {name=l88 lab=VSS}
-T {0.75x copy of side B, pulls OUTN low} 540 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l89 lab=pgate}
-C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=pgate}
-C {lab_pin.sym} 1220 1470 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VDD}
-T {L=1 for output resistance} 1140 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=Msource W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=outn}
+T {matches side A} 540 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mcopya W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l89 lab=pgate}
+C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=da}
+C {lab_pin.sym} 1220 1530 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VSS}
+T {second stage
+one finger: half of side A into the PMOS mirror,
+the branch that stays on below the threshold} 1140 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=pgate}
 C {lab_pin.sym} 1780 1500 0 0 {name=l94 lab=pgate}
 C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1820 1500 0 1 {name=l96 lab=VDD}
-T {matches the mirror diode} 1740 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Minvp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=OUT}
-C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=outn}
+T {PMOS mirror, 1 um fingers at L=1} 1740 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Msource W=2 L=1 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=outn}
+C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=pgate}
 C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDD}
-T {output inverter
-light load on OUTN} -60 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 1 {name=l101 lab=OUT}
-C {lab_pin.sym} 580 1800 0 0 {name=l102 lab=outn}
+T {two fingers: side A current onto OUTN} -60 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1800 0 0 {name=Mcopyb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 1 {name=l101 lab=outn}
+C {lab_pin.sym} 580 1800 0 0 {name=l102 lab=db}
 C {lab_pin.sym} 620 1830 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 620 1800 0 1 {name=l104 lab=VSS}
-T {light load on OUTN} 540 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mclamp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 1 {name=l105 lab=outn}
-C {lab_pin.sym} 1180 1800 0 0 {name=l106 lab=RUN}
+T {two fingers: side B current off OUTN} 540 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mdetect W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 1 {name=l105 lab=det}
+C {lab_pin.sym} 1180 1800 0 0 {name=l106 lab=outn}
 C {lab_pin.sym} 1220 1770 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1220 1800 0 1 {name=l108 lab=VDD}
-T {power-down clamp
-OUTN is held high while disabled, so OUT is a defined low with every bias unit off.
-minimum size, static hold only} 1140 1860 0 0 0.2 0.2 {layer=4}
+T {threshold replica
+OUTN is sensed against a source-gate voltage like the
+mirror's, so the copies see the same drain voltages at the
+trip point at any VDD; small for a light load on OUTN} 1140 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1800 0 0 {name=Mdetload W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 1 {name=l109 lab=det}
+C {lab_pin.sym} 1780 1800 0 0 {name=l110 lab=da}
+C {lab_pin.sym} 1820 1830 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1820 1800 0 1 {name=l112 lab=VSS}
+T {one finger of side A, the replica's current} 1740 1860 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2100 0 0 {name=Mbufp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l113 lab=detb}
+C {lab_pin.sym} -20 2100 0 0 {name=l114 lab=det}
+C {lab_pin.sym} 20 2070 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 20 2100 0 1 {name=l116 lab=VDD}
+T {restoring inverter, light load on DET;
+hvt PMOS for low leakage while disabled} -60 2160 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=Mbufn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 1 {name=l117 lab=detb}
+C {lab_pin.sym} 580 2100 0 0 {name=l118 lab=det}
+C {lab_pin.sym} 620 2130 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 620 2100 0 1 {name=l120 lab=VSS}
+T {light load on DET} 540 2160 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 2100 0 0 {name=Minvp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 1 {name=l121 lab=OUT}
+C {lab_pin.sym} 1180 2100 0 0 {name=l122 lab=detb}
+C {lab_pin.sym} 1220 2070 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 1220 2100 0 1 {name=l124 lab=VDD}
+T {output inverter
+drives an inv_1 and an or3_4 input;
+hvt PMOS, as in the kit cells, for low leakage} 1140 2160 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2070 0 1 {name=l125 lab=OUT}
+C {lab_pin.sym} 1780 2100 0 0 {name=l126 lab=detb}
+C {lab_pin.sym} 1820 2130 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1820 2100 0 1 {name=l128 lab=VSS}
+T {minimum size} 1740 2160 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mclamp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l129 lab=outn}
+C {lab_pin.sym} -20 2400 0 0 {name=l130 lab=RUN}
+C {lab_pin.sym} 20 2370 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 20 2400 0 1 {name=l132 lab=VDD}
+T {power-down clamps
+OUTN is held high and DET low while disabled,
+so OUT is a defined low with every bias unit off.
+minimum size, static hold only} -60 2460 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l133 lab=det}
+C {lab_pin.sym} 580 2400 0 0 {name=l134 lab=RUN_B}
+C {lab_pin.sym} 620 2430 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 620 2400 0 1 {name=l136 lab=VSS}
+T {minimum size, static hold only} 540 2460 0 0 0.2 0.2 {layer=4}

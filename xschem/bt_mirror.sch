@@ -154,12 +154,12 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=nb}
 C {lab_pin.sym} 1220 1530 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VSS}
 T {sink for the cascode bias diode} 1140 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=Mmb2 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=Mmb2 W=1.5 L=4 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=PCAS}
 C {lab_pin.sym} 1780 1500 0 0 {name=l94 lab=PCAS}
 C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1820 1500 0 1 {name=l96 lab=VDD}
-T {W/L 1/20 of a unit for about 0.3 V of V_SD} 1740 1560 0 0 0.2 0.2 {layer=4}
+T {W/L 3/40 of a unit, shares V_SD between mirror and cascode at ff, 85 C} 1740 1560 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mpd1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=IIN}
 C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=RUN}

@@ -19,7 +19,3 @@ C {lab_pin.sym} 580 0 0 0 {name=l4 lab=RST}
 C {lab_pin.sym} 620 30 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l6 lab=VSS}
 T {R_on about 150 Ohm, empties 1.17 pF in 2 ns} 540 60 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 -30 0 1 {name=l7 lab=RAMP}
-C {lab_pin.sym} 1200 30 0 1 {name=l8 lab=VSS}
-T {wire-load estimate, RAMP to the comparator} 1140 60 0 0 0.2 0.2 {layer=4}

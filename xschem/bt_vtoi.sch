@@ -20,13 +20,13 @@ C {opin.sym} -500 300 0 0 {name=p11 lab=VTAP}
 C {ipin.sym} -500 330 0 0 {name=p12 lab=VTFB}
 C {ipin.sym} -500 360 0 0 {name=p13 lab=RUN}
 C {ipin.sym} -500 390 0 0 {name=p14 lab=RUN_B}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mp1 W=40 L=0.35 nf=4 mult=1 ad=2.9 as=3.48 pd=21.16 ps=24.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mp1 W=160 L=0.35 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=o1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VREF}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ITAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ITAIL}
-T {weak inversion, L=0.35 keeps the tail saturated at 1.62 V} -60 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mp2 W=40 L=0.35 nf=4 mult=1 ad=2.9 as=3.48 pd=21.16 ps=24.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak inversion, L=0.35 and wide, tail saturated at ss, 0 C, 1.62 V, 0.8 mV sigma} -60 60 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mp2 W=160 L=0.35 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l5 lab=og}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VFB}
 C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=ITAIL}
@@ -44,23 +44,23 @@ C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=o1}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=VSS}
 T {load mirror output} 1740 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mf W=20 L=0.5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mf W=48 L=0.5 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=IOUT}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=og}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=VR}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
-T {lvt in weak inversion keeps OTA output low} -60 360 0 0 0.2 0.2 {layer=4}
+T {lvt, wide for weak inversion, keeps the OTA output side saturated at 85 C} -60 360 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Ccc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l21 lab=og}
 C {lab_pin.sym} 600 330 0 1 {name=l22 lab=VSS}
 T {dominant pole, PM 75 deg at both code ends} 540 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mp3 W=20 L=0.35 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mp3 W=80 L=0.35 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l23 lab=o3}
 C {lab_pin.sym} 1180 300 0 0 {name=l24 lab=VREF}
 C {lab_pin.sym} 1220 270 0 1 {name=l25 lab=ITC}
 C {lab_pin.sym} 1220 300 0 1 {name=l26 lab=ITC}
-T {TC bias amplifier pair} 1140 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=Mp4 W=20 L=0.35 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {TC bias amplifier pair, 1.1 mV sigma} 1140 360 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=Mp4 W=80 L=0.35 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 1 {name=l27 lab=og2}
 C {lab_pin.sym} 1780 300 0 0 {name=l28 lab=VTFB}
 C {lab_pin.sym} 1820 270 0 1 {name=l29 lab=ITC}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l36 lab=o3}
 C {lab_pin.sym} 620 630 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=l38 lab=VSS}
 T {TC bias load mirror} 540 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mf2 W=40 L=0.5 nf=4 mult=1 ad=3.48 as=3.48 pd=24.64 ps=24.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mf2 W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1180 600 0 0 {name=l40 lab=og2}
 C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=VTC}
@@ -197,11 +197,3 @@ C {lab_pin.sym} 1780 2100 0 0 {name=l110 lab=RUN_B}
 C {lab_pin.sym} 1820 2130 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1820 2100 0 1 {name=l112 lab=VSS}
 T {power-down clamp} 1740 2160 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 0 2400 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2370 0 1 {name=l113 lab=og}
-C {lab_pin.sym} 0 2430 0 1 {name=l114 lab=VSS}
-T {wire-load estimate, OTA output} -60 2460 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 600 2400 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2370 0 1 {name=l115 lab=VR}
-C {lab_pin.sym} 600 2430 0 1 {name=l116 lab=VSS}
-T {wire-load estimate, V_R net to the array} 540 2460 0 0 0.2 0.2 {layer=4}

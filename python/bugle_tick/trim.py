@@ -12,9 +12,11 @@ from .errors import MeasurementError
 
 __all__ = ["MeasurementError", "SearchResult", "predict_code", "search_code"]
 
-CODES       = 128
-LOWEST_CODE = 0
-TOP_CODE    = CODES - 1
+CODES        = 128
+LOWEST_CODE  = 0
+TOP_CODE     = CODES - 1
+MEASUREMENTS = 10               # oscillator transients in one search
+NEAR_CODES   = 8                # predicted crossing close enough to step to
 
 
 # ---------------------------------------------------------------------------
@@ -98,11 +100,20 @@ class SearchResult:
         return [item.name for item in fields(self)]
 
 
-def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
-                limit=12):
-    """Step from start toward the sign change of the frequency error.
+def _bisections(width):
+    # midpoints that close a bracket this wide down to adjacent codes
+    return math.ceil(math.log2(width)) if width > 1 else 0
 
-    Keeps the nearer of the last two codes, the lower one on a tie.
+
+def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
+                limit=MEASUREMENTS):
+    """Trim code for target, searched from a predicted start.
+
+    Frequency must rise with code. The search keeps a bracket around the
+    target, steps next to the crossing that the last two codes predict when
+    it is near, bisects otherwise, and ends on the nearer of two adjacent
+    codes, the lower one on a tie. A target beyond the range ends on the
+    range end with reached False.
     """
     lowest = _code(lowest, "lowest")
     highest = _code(highest, "highest")
@@ -111,39 +122,71 @@ def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
         raise MeasurementError(f"start {start} is outside {lowest}..{highest}")
     target = _positive(target, "target")
     limit = operator.index(limit)
-    if limit < 1:
-        raise MeasurementError(f"limit must be at least 1, not {limit}")
+    needed = 1 + _bisections(highest - lowest + 1)
+    if limit < needed:
+        raise MeasurementError(
+            f"limit {limit} is below the {needed} measurements that a "
+            f"bisection of {lowest}..{highest} can need")
 
     tried = []
     measured = {}
 
     def error(code):
         if code not in measured:
-            if len(tried) >= limit:
-                raise MeasurementError(
-                    f"trim search needs more than {limit} measurements, "
-                    f"tried codes {[entry[0] for entry in tried]}")
             frequency = _positive(measure(code), f"frequency at code {code}")
             measured[code] = frequency
             tried.append((code, frequency))
         return (measured[code] - target) / target
 
-    # walk toward the sign change
-    path = [start]
-    sign = np.sign(error(start))
-    reached = sign == 0
-    while not reached:
-        code = path[-1] + (1 if sign < 0 else -1)
-        if not lowest <= code <= highest:
-            break
-        path.append(code)
-        reached = np.sign(error(code)) != sign
+    def result(code, reached):
+        return SearchResult(
+            code=code,
+            frequency=measured[code],
+            error_pct=100.0 * error(code),
+            tried=tried,
+            reached=reached,
+        )
 
-    best = min(path[-2:], key=lambda code: (abs(error(code)), code))
-    return SearchResult(
-        code=best,
-        frequency=measured[best],
-        error_pct=100.0 * error(best),
-        tried=tried,
-        reached=bool(reached),
-    )
+    def near_crossing():
+        # code just past the crossing predicted by the last two codes
+        if len(tried) == 1:
+            return start + (1 if error(start) < 0 else -1)
+        (first, _), (last, _) = tried[-2:]
+        slope = (error(last) - error(first)) / (last - first)
+        if not slope > 0:
+            return None
+        crossing = last - error(last) / slope
+        if abs(crossing - last) > NEAR_CODES:
+            return None
+        return math.ceil(crossing) if error(last) < 0 else math.floor(crossing)
+
+    # The bracket (below, above) is under the target at below and over it at
+    # above. A bound one code outside the range is never measured and stands
+    # for a target beyond that end.
+    if error(start) == 0:
+        return result(start, True)
+    below, above = (start, highest + 1) if error(start) < 0 else (lowest - 1, start)
+
+    # A step toward the crossing is taken only while the measurements left
+    # still bisect the wider side it may leave, so the limit always holds.
+    while above - below > 1:
+        probe = (below + above) // 2
+        guess = near_crossing()
+        if guess is not None:
+            guess = min(max(guess, below + 1), above - 1)
+            wider = max(guess - below, above - guess)
+            if len(tried) + 1 + _bisections(wider) <= limit:
+                probe = guess
+        if error(probe) == 0:
+            return result(probe, True)
+        if error(probe) < 0:
+            below = probe
+        else:
+            above = probe
+
+    if below < lowest:
+        return result(above, False)
+    if above > highest:
+        return result(below, False)
+    best = min((below, above), key=lambda code: (abs(error(code)), code))
+    return result(best, True)

@@ -21,6 +21,7 @@ __all__ = [
     "settle_time",
     "moving_average",
     "high_pulses",
+    "phases",
 ]
 
 EDGES = ("rise", "fall")
@@ -339,3 +340,24 @@ def high_pulses(time, value, level):
     whole = follow < len(falls)
     starts = rises[whole]
     return starts, falls[follow[whole]] - starts
+
+
+def phases(time, clock, level, instants):
+    """Fraction of a clock period from the last rise before each instant.
+
+    The period is the one that ends at that rise, so a clock that stops
+    after the instant is still measured.
+    """
+    rises = crossings(time, clock, level, "rise")
+    try:
+        instants = np.asarray(instants, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("instants must be numbers") from None
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise MeasurementError("instants must be a list of finite times")
+
+    last = np.searchsorted(rises, instants, side="right") - 1
+    if np.any(last < 1):
+        raise MeasurementError("fewer than 2 clock rises before an instant")
+    period = rises[last] - rises[last - 1]
+    return (instants - rises[last]) / period

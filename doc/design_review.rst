@@ -230,4 +230,146 @@ until the core is drawn.
      - trim and drift in the bt_core configuration. Until bt_core is drawn,
        both rows stand in the pending list as not yet judged on the extracted
        core.
-     - not built yet: on the pending list (bt_core, extracted_core_rows)
+     - partly: bt_core is drawn and its own configuration passes drc, lvs and
+       core_monotonic on the extracted core; the whole-circuit rows still run
+       on the schematic (pending row extracted_core_rows), see R-7
+
+3. Revision A
+=============
+
+The first whole run met the typical corner and missed the others. The plan
+was revised as below (A-1 to A-5), and this step built each revision. Unless
+a status names another run, its figures come from single benches run with
+``signoff sim`` on the schematic, as named in the design notes, and the whole
+run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - ID
+     - Failing case
+     - Fix taken
+     - Covered by
+     - Status
+   * - A-1
+     - The TC device (gate 1.2 VREF, about 24 kOhm) left triode at ss, 0 C,
+       so ss_cold ended at code 127 at -7.8% and its array was not
+       monotonic. Its coefficient changed along the temperature range.
+     - Units of three 2.85 um by 0.52 um segments, 56% head, which halves the
+       string's coefficient. The TC device is 16 um by 2 um, gate still
+       1.2 VREF from the bias amplifier, so it stays in triode. 95 fixed
+       units. Compared on a block bench over ss, tt and ff at 0, 27 and
+       85 C (note "TC device and trim unit comparison").
+     - tc_triode_margin (new row), trim_monotonic, trim_monotonic_mismatch
+       (new row, ten samples), drift, tcblock bench
+     - triode margin 17.8 mV at ss_cold, 0 C, 1.62 V (was -440 mV);
+       array 0.45 LSB at every corner; ss_cold trims near code 104
+   * - A-2
+     - Ten samples at tt spread over codes 50 to 83, about +-10%; the
+       comparator's pair gave about 11 mV sigma.
+     - OTA and TC-bias pairs enlarged (W=160 and W=80 at L=0.35). The
+       comparator was rebuilt with a threshold replica, but its whole
+       offset is still 22.1 mV sigma. A larger mirror was tried and dropped
+       (note "Mismatch budget"). The window is centred on the midpoint of
+       ff_hot's and ss_cold's codes.
+     - trim_code, trim_reached (ten samples at every corner)
+     - missed: whole run of 14:50 UTC, one of 30 samples (ff_hot sample 1)
+       trims to code 1; every sample reaches within 0.32%; the comparator's
+       offset exceeds the 1% budget and chopping is proposed, not built; on
+       the pending list
+   * - A-3
+     - Frequency fell 0.77% from 1.62 to 1.98 V at tt, 85 C; the comparator's
+       trip point moved 4.8 mV.
+     - The comparator's second stage ends on a threshold replica, so its
+       trip point moves 0.22 to 0.70 mV from 1.62 to 1.98 V. The reset
+       extension was not changed.
+     - drift at 1.62 and 1.98 V; comparator bench
+     - comparator met; whole run of 14:50 UTC: drift -1.80% to +0.71% over
+       every corner and point on the schematic (met), the worst at tt,
+       85 C, 1.62 V
+   * - A-4
+     - The trim command raised an error on a sample whose first guess was
+       40 codes off.
+     - The search keeps a bracket, steps near a predicted crossing and
+       bisects otherwise, in at most ten transients, and ends on the nearer
+       code or a range end (note "Trim search far from its first guess").
+     - tests in tests/test_trim.py; every trim of the whole run
+     - done
+   * - A-5
+     - The mirror's input cascode was 6.6 mV short of the saturation row at
+       ff, 85 C, 1.98 V.
+     - The cascode bias diode is W=1.5 L=4, and the pairs' followers are
+       wider so the amplifiers' output sides keep their margin at 85 C.
+     - saturation
+     - the mirror and the core met at every corner; the whole run of
+       14:50 UTC misses the row by the comparator's tail cascode (43.4 mV at
+       ss_cold, 0 C, 1.62 V, code 127, nine bias units since the comparator
+       rework); on the pending list
+
+4. Review of revision A
+=======================
+
+The review of revision A found R-1 to R-7. Their handling is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - ID
+     - Failing case
+     - Fix taken, or reason for none
+     - Covered by
+     - Status
+   * - R-1
+     - The triode rule and the drift budget conflict at the old string's
+       coefficient.
+     - Head share 56%, so the string needs little compensation and the TC
+       device stays wide and near its zero-coefficient bias. The kit's
+       statement that the head has no coefficient is recorded as a risk.
+     - tc_triode_margin, drift, tcblock
+     - margin met; drift met on the schematic (-1.80% at worst); stretch
+       missed
+   * - R-2
+     - A replica gate bias gives a positive coefficient or follows C.
+     - No replica; the gate stays 1.2 VREF from the bias amplifier.
+     - drift
+     - done
+   * - R-3
+     - The mismatch budget named two terms; with every term it reaches
+       about 1% sigma, and a re-centred window leaves ff_hot's worst sample
+       near code 3.
+     - Every term budgeted (note "Mismatch budget"), window centred on the
+       midpoint of ff_hot's and ss_cold's codes.
+     - trim_code, trim_reached
+     - trim_code missed (ff_hot sample 1 at code 1), trim_reached met; the
+       comparator's offset alone is about 4.4% sigma
+   * - R-4
+     - A large mirror slows PBIAS at wake-up.
+     - The mirror units stay W=5 L=4; the mirror was not enlarged.
+     - wakeup, powerdown_current
+     - wakeup 1.58 us at worst with the larger mirror tried, within 2 us
+   * - R-5
+     - Supply terms exceed a 0.3% budget.
+     - Budgeted at 0.5%; the comparator's trip point now moves under 1 mV.
+     - drift at both supplies
+     - from 1.62 to 1.98 V the frequency rises 0.4 to 0.8% at 0 C and
+       0.3 to 0.5% at 85 C in the whole run, over the 0.5% budget at 0 C;
+       the reset extension, the other supply term, was not reworked
+   * - R-6
+     - Renumbered devices in the extracted core cannot be probed by name.
+     - The headroom bench prints every device's operating point, and its
+       post script finds the core's pairs and TC device by their terminal
+       nets (python/bugle_tick/netlist.py, with tests).
+     - saturation, tc_triode_margin
+     - done, checked on the extracted core at ss_cold
+   * - R-7
+     - With the layout listed, trim_code and trim_reached run on the
+       extracted core.
+     - Not applied in this step: on the extracted core one oscillator
+       transient took 1.5 to 2 minutes against about 25 s on the schematic,
+       which puts the whole run over the CI budget. The whole circuit stays
+       on the schematic and the drawn core is signed off in its own
+       configuration.
+     - extracted_core_rows on the pending list
+     - open

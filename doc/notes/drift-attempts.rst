@@ -35,8 +35,19 @@ points, as said), on the schematic.
        curve (attempt 3 has its low end at 0 C).
      - 7 um: -2.65% (85 C, 1.98 V); 5.8 um: -1.79% (85 C, 1.98 V)
      - no gain; the TC device stays 5.5 um wide
+   * - 5
+     - Trim units of three 2.85 um by 0.52 um segments (head 56%), TC device
+       16 um by 2 um, 95 fixed units, comparator with a threshold replica
+       (run: whole sign-off of 2026-12-24 started 14:50 UTC, drift at every
+       corner and point).
+     - -1.80% (85 C, 1.62 V); ss_cold -1.79% to +0.57%, ff_hot -1.49% to
+       +0.64%
+     - drift met at every corner on the schematic; stretch missed
 
-What is left at tt is mostly curvature: after attempt 3, 0 C and 85 C both
+After attempt 5, what is left is the string's own coefficient, a nearly
+linear fall of about 1.4% from 27 to 85 C at every corner, which the TC
+device no longer cancels because it is kept in triode at ss, 0 C. Before
+it, what was left at tt was mostly curvature: after attempt 3, 0 C and 85 C both
 sit 0.6 to 1.8% below 27 C, so no linear tilt brings both ends inside +-1%.
 The 7 um trial also shows how steep the drift is against the TC device's
 share: 1.5 um of width moved the 0 C end by +1.8% and the 85 C end by

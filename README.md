@@ -147,7 +147,9 @@ the generated schematic is up to date.
 The core (bt_vtoi, bt_trim_array and bt_ramp) is drawn by `layout/bt_core.tcl`
 and signed off in its own configuration, `signoff/bt_core.toml`, where drc and
 lvs pass and core_monotonic holds on the extracted netlist at every corner and
-point (0.45 LSB at worst). The trim units sit in 14 rows of 16 with a dummy at
+point (0.45 LSB at worst). A whole `signoff run signoff/bt_core.toml` started
+at 15:21 UTC on 2026-12-24 ended in SIGNOFF PASS, with both planted layout
+faults (dummy_tie_overrun and swapped_trim_bits) caught. The trim units sit in 14 rows of 16 with a dummy at
 each row end, each bit spread over the array and bits 6 to 1 in common
 centroid, and the pairs are drawn ABBA with dummies. The whole-circuit rows
 still run on the schematic of the core, because one oscillator transient on

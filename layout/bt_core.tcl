@@ -790,25 +790,21 @@ foreach key {kick/sd/og kick/sd/og2 kick/gate/RUN_B kick/gate/ISU kick/tap} {
     to_column $key
 }
 
-# OTA pair, n-well at its common source
-set w [expr {double($ota_pair_width) / $ota_pair_fingers}]
-set a [list pfet_01v8 $ota_pair_length $w VREF ITAIL o1]
-set b [list pfet_01v8 $ota_pair_length $w VFB ITAIL og]
-set dummy [list pfet_01v8 $ota_pair_length $w tie ITAIL ITAIL]
-set y [mos_row ota $x0 [expr {$y + 2.0}] [interleave $a $b $ota_pair_fingers $dummy] ITAIL n]
-foreach key {ota/sd/o1 ota/sd/og ota/gate/VREF ota/gate/VFB ota/tap} {
-    to_column $key
+# input pairs, n-well at the common source
+proc pair_row {name width length fingers source left right drain_left drain_right y} {
+    global x0
+    set w [expr {double($width) / $fingers}]
+    set a [list pfet_01v8 $length $w $left $source $drain_left]
+    set b [list pfet_01v8 $length $w $right $source $drain_right]
+    set dummy [list pfet_01v8 $length $w tie $source $source]
+    set y [mos_row $name $x0 [expr {$y + 2.0}] [interleave $a $b $fingers $dummy] $source n]
+    foreach key [list sd/$drain_left sd/$drain_right gate/$left gate/$right tap] {
+        to_column $name/$key
+    }
+    return $y
 }
-
-# TC bias pair, n-well at its common source
-set w [expr {double($tc_pair_width) / $tc_pair_fingers}]
-set a [list pfet_01v8 $tc_pair_length $w VREF ITC o3]
-set b [list pfet_01v8 $tc_pair_length $w VTFB ITC og2]
-set dummy [list pfet_01v8 $tc_pair_length $w tie ITC ITC]
-set y [mos_row tcbias $x0 [expr {$y + 2.0}] [interleave $a $b $tc_pair_fingers $dummy] ITC n]
-foreach key {tcbias/sd/o3 tcbias/sd/og2 tcbias/gate/VREF tcbias/gate/VTFB tcbias/tap} {
-    to_column $key
-}
+set y [pair_row ota $ota_pair_width $ota_pair_length $ota_pair_fingers ITAIL VREF VFB o1 og $y]
+set y [pair_row tcbias $tc_pair_width $tc_pair_length $tc_pair_fingers ITC VREF VTFB o3 og2 $y]
 
 # divider and compensation capacitors
 set y [divider_row divider $x0 [expr {$y + 2.0}]]

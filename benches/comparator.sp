@@ -30,7 +30,7 @@ xmirror vdd 0 pbias pcas iout iout iout iout run run_b bt_mirror
 * ---------------------------------------------------------------------------
 vinp  inp_s 0 pwl(0 0.5 1 0.5)
 rinp  inp_s inp 1k
-xcmp  vddc 0 inp inm pbias pcas run run_b cmp bt_comparator
+xcmp  vddc 0 inp inm pbias run run_b cmp bt_comparator
 xdump cmp 0 0 vdd vdd dump_n sky130_fd_sc_hd__inv_1
 xrst  cmp 0 0 0 0 vdd vdd rst sky130_fd_sc_hd__or3_4
 cwire cmp 0 5f
@@ -46,12 +46,10 @@ op
 let margin_pair_p_mv = 1000*(abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin_pair_m_mv = 1000*(abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin_tail_mv = 1000*(abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_tail_cascode_mv = 1000*(abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let bias_ua = -i(vbias)*1e6
 echo "margin_pair_p_mv = $&margin_pair_p_mv"
 echo "margin_pair_m_mv = $&margin_pair_m_mv"
 echo "margin_tail_mv = $&margin_tail_mv"
-echo "margin_tail_cascode_mv = $&margin_tail_cascode_mv"
 echo "bias_ua = $&bias_ua"
 
 * ---------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import os
 from oscillator import Bench
 
 bench = Bench()
-_, result = bench.trim()
+_, _, result = bench.trim()
 temp = float(os.environ["SIGNOFF_TEMP"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 frequency, _ = bench.oscillate(result.code, temp, vdd)

@@ -2,7 +2,9 @@
 .include $ROOT/spice/bugle_tick.spice
 .param code=74
 .include $ROOT/benches/stimulus.spice
-.options num_threads=1
+* KLU, a 1 ns step ceiling and a 1 fC charge tolerance: the design note
+* "Transient step and solver" gives why and their error (0.03% of frequency)
+.options num_threads=1 klu chgtol=1e-15
 
 * ---------------------------------------------------------------------------
 * Enable, a conditioning wake and five judged ones
@@ -51,7 +53,7 @@ set numdgt=12
 save v(clk) v(en) v(vdd)
 
 * anchor and period from the second wake, which starts at rise1
-tran 0.1n 3.9u 0 0.25n
+tran 0.1n 3.9u 0 1n
 let clk_share = v(clk)/v(vdd)
 meas tran probe_rise1 when clk_share=0.5 rise=1 from=2.7u
 meas tran probe_rise3 when clk_share=0.5 rise=3 from=2.7u
@@ -64,7 +66,7 @@ reset
 * conditioning wake and five judged wakes
 let times = @ven[coeffs]
 let stop = times[length(times) - 2]
-tran 0.1n $&stop 0 0.25n
+tran 0.1n $&stop 0 1n
 wrdata enoff v(clk) v(en)
 .endc
 .end

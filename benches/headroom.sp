@@ -19,7 +19,7 @@ vt0   t0 0 {vdd*(code-2*floor(code/2))}
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
 vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
-xcmp    vdd 0 ramp vref pbias pcas run run_b cmp bt_comparator
+xcmp    vdd 0 ramp vref pbias run run_b cmp bt_comparator
 vramp   ramp 0 {vref}
 .options itl1=1000 itl2=1000
 * a first guess near the working point, since the extracted core at ss, 0 C
@@ -41,7 +41,6 @@ foreach c 0 127
   let m10 = abs(@m.xmirror.xmmt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m11 = abs(@m.xmirror.xmmtc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmirror.xmmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m12 = abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let m13 = abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xmtailc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let worst = m4
   if m5 < worst
     let worst = m5
@@ -67,9 +66,6 @@ foreach c 0 127
   if m12 < worst
     let worst = m12
   end
-  if m13 < worst
-    let worst = m13
-  end
   let m4_mv = m4*1000
   echo "margin_xcmp_xminp_mv = $&m4_mv"
   let m5_mv = m5*1000
@@ -88,8 +84,6 @@ foreach c 0 127
   echo "margin_xmirror_xmmtc_mv = $&m11_mv"
   let m12_mv = m12*1000
   echo "margin_xcmp_xmtail1_mv = $&m12_mv"
-  let m13_mv = m13*1000
-  echo "margin_xcmp_xmtailc1_mv = $&m13_mv"
   let margin_blocks_mv = worst*1000
   echo "margin_blocks_mv = $&margin_blocks_mv"
   * core devices are renumbered once drawn, so the post script finds them by net

@@ -17,6 +17,7 @@ SKIP       = 3                  # output cycles dropped after the enable edge
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.8
 PROBE_CODE = 64
+RECORD     = "2.6u"             # after SKIP: five periods near 4 MHz, one at code 0 at ss_cold
 
 
 class Bench:
@@ -37,7 +38,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {ROOT}/spice/bugle_tick.spice",
             f".param vdd={vdd}",
-            ".options num_threads=1",
+            ".options num_threads=1 klu chgtol=1e-15",
             body,
             ".end", ""]))
         log = self.folder / f"{name}.log"
@@ -78,7 +79,7 @@ class Bench:
             f"set temp = {temp}",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             "save v(clk) v(xdut.ramp) v(xdut.rst)",
-            "tran 0.1n 3.2u 0 0.25n",
+            f"tran 0.1n {RECORD} 0 1n",
             f"wrdata {name}.txt v(clk) v(xdut.ramp) v(xdut.rst)",
             ".endc"])
         self._run(name, body, temp, vdd)
@@ -99,7 +100,7 @@ class Bench:
     def trim(self):
         currents = self.currents()
         frequency, dead = self.oscillate(PROBE_CODE)
-        start = trim.predict_code(currents, PROBE_CODE, 1 / frequency, 2 * dead, 1 / TARGET_HZ)
+        predicted = trim.predict_code(currents, PROBE_CODE, 1 / frequency, 2 * dead, 1 / TARGET_HZ)
         cache = {PROBE_CODE: frequency}
 
         def measure(code):
@@ -107,5 +108,15 @@ class Bench:
                 cache[code] = self.oscillate(code)[0]
             return cache[code]
 
-        result = trim.search_code(measure, start, TARGET_HZ)
-        return start, result
+        # The second transient, at the predicted code, fixes the dead time and
+        # the ramp gain together; the search then starts from the refitted
+        # code, with both transients as known points that count against its
+        # limit of ten.
+        start = predicted
+        if predicted != PROBE_CODE:
+            refit = trim.refit_code(currents, (PROBE_CODE, 1 / frequency),
+                                    (predicted, 1 / measure(predicted)), 1 / TARGET_HZ)
+            if refit is not None:
+                start = refit
+        result = trim.search_code(measure, start, TARGET_HZ, known=list(cache.items()))
+        return predicted, start, result

@@ -2,7 +2,9 @@
 .include $ROOT/spice/bugle_tick.spice
 .param code=64
 .include $ROOT/benches/stimulus.spice
-.options num_threads=1
+* KLU, a 1 ns step ceiling and a 1 fC charge tolerance: the design note
+* "Transient step and solver" gives why and their error (0.03% of frequency)
+.options num_threads=1 klu chgtol=1e-15
 
 * every node starts at 0 V but RAMP, which starts above the threshold as if the
 * start-up current had charged it before the comparator could work
@@ -15,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(clk) v(xdut.vr) v(vdd)
-tran 0.1n 15u 0 0.25n uic
+tran 0.1n 15u 0 1n uic
 wrdata startup.txt v(clk) v(xdut.vr) v(vdd)
 .endc
 .end

@@ -2,7 +2,9 @@
 .include $ROOT/spice/bugle_tick.spice
 .param code=0
 .include $ROOT/benches/stimulus.spice
-.options num_threads=1
+* KLU, a 1 ns step ceiling and a 1 fC charge tolerance: the design note
+* "Transient step and solver" gives why and their error (0.03% of frequency)
+.options num_threads=1 klu chgtol=1e-15
 
 * RAMP is held at ground before the edge, as in a real wake from sleep
 vdd   vdd  0 {vdd}
@@ -17,7 +19,7 @@ save v(clk) v(en)
 foreach c 0 127
   alterparam code=$c
   reset
-  tran 0.1n 5.2u 0 0.25n
+  tran 0.1n 5.2u 0 1n
   wrdata wakeup_code$c v(clk) v(en)
 end
 .endc

@@ -274,10 +274,11 @@ run's figures are in the README.
        (note "Mismatch budget"). The window is centred on the midpoint of
        ff_hot's and ss_cold's codes.
      - trim_code, trim_reached (ten samples at every corner)
-     - missed: whole run of 14:50 UTC, one of 30 samples (ff_hot sample 1)
-       trims to code 1; every sample reaches within 0.32%; the comparator's
-       offset exceeds the 1% budget and chopping is proposed, not built; on
-       the pending list
+     - schematic, whole run of 14:50 UTC: one of 30 samples (ff_hot
+       sample 1) trims to code 1; extracted core, whole run of 17:37 UTC:
+       met, codes 15 to 113, every sample within 0.40%; the comparator's
+       offset still exceeds the 1% budget (comparator_targets on the
+       pending list), chopping proposed, not built
    * - A-3
      - Frequency fell 0.77% from 1.62 to 1.98 V at tt, 85 C; the comparator's
        trip point moved 4.8 mV.
@@ -302,10 +303,10 @@ run's figures are in the README.
      - The cascode bias diode is W=1.5 L=4, and the pairs' followers are
        wider so the amplifiers' output sides keep their margin at 85 C.
      - saturation
-     - the mirror and the core met at every corner; the whole run of
-       14:50 UTC misses the row by the comparator's tail cascode (43.4 mV at
-       ss_cold, 0 C, 1.62 V, code 127, nine bias units since the comparator
-       rework); on the pending list
+     - the whole run of 14:50 UTC missed the row by the comparator's tail
+       cascode (43.4 mV at ss_cold, 0 C, 1.62 V, code 127); the cascodes
+       were then removed (note "Comparator tail headroom"); whole run of
+       17:37 UTC on the extracted core: met, 57.8 mV at worst
 
 4. Review of revision A
 =======================
@@ -342,8 +343,10 @@ The review of revision A found R-1 to R-7. Their handling is below.
      - Every term budgeted (note "Mismatch budget"), window centred on the
        midpoint of ff_hot's and ss_cold's codes.
      - trim_code, trim_reached
-     - trim_code missed (ff_hot sample 1 at code 1), trim_reached met; the
-       comparator's offset alone is about 4.4% sigma
+     - schematic run of 14:50 UTC: trim_code missed (ff_hot sample 1 at
+       code 1), trim_reached met (0.32%); extracted run of 17:37 UTC: both
+       met (codes 15 to 113, 0.40%); the comparator's offset alone is about
+       4.4% sigma
    * - R-4
      - A large mirror slows PBIAS at wake-up.
      - The mirror units stay W=5 L=4; the mirror was not enlarged.
@@ -366,10 +369,57 @@ The review of revision A found R-1 to R-7. Their handling is below.
    * - R-7
      - With the layout listed, trim_code and trim_reached run on the
        extracted core.
-     - Not applied in this step: on the extracted core one oscillator
-       transient took 1.5 to 2 minutes against about 25 s on the schematic,
-       which puts the whole run over the CI budget. The whole circuit stays
-       on the schematic and the drawn core is signed off in its own
-       configuration.
-     - extracted_core_rows on the pending list
-     - open
+     - bt_core is listed with its layout in signoff/bugle_tick.toml, so
+       every row of the whole circuit runs on its extracted netlist. The
+       transient decks use KLU, a 1 ns step ceiling and a 1 fC charge
+       tolerance, and the trim search refits its guess from two
+       transients (note "Transient step and solver"). The MIM capacitor was
+       resized for the extracted RAMP capacitance (note "Extracted RAMP
+       capacitance"). The schematic run of trim_code and trim_reached is
+       the one of 14:50 UTC in A-2.
+     - every row; whole_run_time on the pending list (67 minutes)
+     - applied; startup and the enoff bench miss on the extracted core
+       (section 5)
+
+5. Whole run on the extracted core
+==================================
+
+The first whole run with bt_core on its extracted netlist (started
+2026-12-24 17:37 UTC, 67 minutes on 8 cores) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - ID
+     - Failing case
+     - Fix taken, or reason for none
+     - Covered by
+     - Status
+   * - X-1
+     - The extracted core ran 6.1% slower at code 64 (70 fF of RAMP
+       capacitance beyond the MIM model's area term).
+     - MIM capacitor 23.3 um square in place of 24 um (note "Extracted
+       RAMP capacitance").
+     - trim_code, trim_reached, trim_accuracy
+     - met: nominal codes 105, 71, 24; samples 15 to 113
+   * - X-2
+     - KLU with a 1 ns step let a divider flip-flop change state with no
+       clock (duty 42.1% at tt, code 0).
+     - Charge tolerance 1 fC in every transient deck (note "Transient step
+       and solver").
+     - clock_duty
+     - met: 49.998 to 50.017%
+   * - X-3
+     - Start-up after a supply ramp took 3.34 us at ss_cold, 0 C, 1.62 V.
+     - None yet (note "Start-up after a supply ramp on the extracted
+       core").
+     - startup, startup_clock
+     - open, pending
+   * - X-4
+     - The enoff bench's planned falls missed their phase at ff_hot, 0 C,
+       1.98 V, so last_pulse, pulses_after_disable and the fault
+       enable_bypasses_latch had no value there.
+     - None yet (note "Enable falls off their planned phase").
+     - last_pulse, pulses_after_disable, enable_bypasses_latch
+     - open, pending

@@ -59,7 +59,7 @@ set clamp_length        0.15
 # ---------------------------------------------------------------------------
 # Ramp sizes
 # ---------------------------------------------------------------------------
-set ramp_cap            24
+set ramp_cap            23.3
 set reset_width         4
 set reset_length        0.15
 set reset_fingers       2

@@ -21,10 +21,10 @@ def test_met_missed_and_unbuilt_rows():
         {"name": "drift", "status": "fail", "text": "-2.5 % (at least -2) at ss_cold [open: TC bias]"},
         {"name": "wakeup", "status": "pass", "text": "1.3 us (at most 2) at ss_cold"},
         {"name": "logic_bench", "status": "fail", "text": "there is no [[bench]] named logic yet"},
-    ]), "signoff run X")
-    assert "| drift | missed | -2.5 % (at least -2) at ss_cold |" in text
-    assert "| wakeup | met | 1.3 us (at most 2) at ss_cold |" in text
-    assert "| logic_bench | not built yet | no bench yet |" in text
+    ]), "signoff run X", {"drift": {"extracted core"}, "wakeup": {"schematic", "extracted core"}})
+    assert "| drift | missed | extracted core | -2.5 % (at least -2) at ss_cold |" in text
+    assert "| wakeup | met | schematic and extracted core | 1.3 us (at most 2) at ss_cold |" in text
+    assert "| logic_bench | not built yet | none | no bench yet |" in text
     assert "`signoff run X`" in text
 
 
@@ -43,6 +43,45 @@ def test_stretch_rows_come_from_notes():
     data["checks"]["spec"]["notes"] = [
         "stretch row jitter, missed on the schematic: 0.149 % (at most 0.05) at ss_cold",
         "stretch row drift_stretch, not measured: 3 of 3 runs gave no value"]
-    text = results_table.table(data, "run")
-    assert "| jitter (stretch) | missed | 0.149 % (at most 0.05) at ss_cold |" in text
-    assert "| drift_stretch (stretch) | not measured |" in text
+    text = results_table.table(data, "run", {"jitter": {"schematic"}})
+    assert "| jitter (stretch) | missed | schematic | 0.149 % (at most 0.05) at ss_cold |" in text
+    assert "| drift_stretch (stretch) | not measured | none |" in text
+
+
+def test_netlists_from_values_csv(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "drift,tt temp=0 vdd=1.62,-1.2,%,layout\n"
+                      "drift,tt temp=85 vdd=1.62,-1.8,%,layout\n"
+                      "jitter,tt,0.07,%,schematic\n")
+    assert results_table.netlists(values) == {"drift": {"extracted core"}, "jitter": {"schematic"}}
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit\ndrift,tt,1,%\n",
+    "row,where,value,unit,netlist\ndrift,tt,1,%,guessed\n",
+], ids=["no netlist column", "unknown netlist"])
+def test_netlists_bad_values_csv_fails(tmp_path, text):
+    values = tmp_path / "values.csv"
+    values.write_text(text)
+    with pytest.raises(SystemExit):
+        results_table.netlists(values)
+
+
+def test_core_extracted_from_the_notes(tmp_path):
+    data = report([])
+    data["checks"]["spec"]["notes"] = [
+        "bt_mirror, bt_comparator: simulated from the SPICE netlist, with no layout extracted",
+        "sky130_fd_sc_hd__buf_4, bt_clock_logic: simulated from the SPICE netlist, with no layout extracted"]
+    assert results_table.core_extracted(data)
+    data["checks"]["spec"]["notes"].append(
+        "bt_core: simulated from the SPICE netlist, with no layout extracted")
+    assert not results_table.core_extracted(data)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ndrift,tt,1,%,schematic\n")
+    assert results_table.netlists(values, True) == {"drift": {"extracted core"}}
+    assert results_table.netlists(values, False) == {"drift": {"schematic"}}
+
+
+def test_no_notes_means_schematic():
+    assert not results_table.core_extracted(report([]))

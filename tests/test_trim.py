@@ -48,6 +48,48 @@ def test_predict_code_rejects(currents, code, period, dead):
 
 
 # ---------------------------------------------------------------------------
+# Refit from two measured codes
+# ---------------------------------------------------------------------------
+
+def two_point_periods(dead, gain):
+    return dead + gain / CURRENTS
+
+
+def test_refit_code_recovers_dead_time_and_gain():
+    # a one-point prediction with a wrong dead time is off; two points are not
+    periods = two_point_periods(40 * NS, 2.2e-12)
+    target = periods[97] + 0.1 * (periods[98] - periods[97])
+    assert trim.predict_code(CURRENTS, 64, periods[64], 70 * NS, target) != 97
+    code = trim.refit_code(CURRENTS, (64, periods[64]), (90, periods[90]), target)
+    assert code == 97
+
+
+def test_refit_code_either_order():
+    periods = two_point_periods(50 * NS, 2e-12)
+    target = periods[20]
+    forward = trim.refit_code(CURRENTS, (64, periods[64]), (10, periods[10]), target)
+    backward = trim.refit_code(CURRENTS, (10, periods[10]), (64, periods[64]), target)
+    assert forward == backward == 20
+
+
+def test_refit_code_rising_period_keeps_the_guess():
+    # the period rose with the current: no physical fit, the caller keeps its guess
+    assert trim.refit_code(CURRENTS, (64, 250 * NS), (70, 260 * NS), 250 * NS) is None
+
+
+@pytest.mark.parametrize("first, second", [
+    ((64, 250 * NS), (64, 240 * NS)),
+    ((64, 250 * NS), (128, 240 * NS)),
+    ((64, -250 * NS), (70, 240 * NS)),
+    ((64, 250 * NS), (70.5, 240 * NS)),
+    ((64,), (70, 240 * NS)),
+], ids=["same code", "code 128", "negative period", "fractional code", "short point"])
+def test_refit_code_rejects(first, second):
+    with pytest.raises(MeasurementError):
+        trim.refit_code(CURRENTS, first, second, 250 * NS)
+
+
+# ---------------------------------------------------------------------------
 # Search
 # ---------------------------------------------------------------------------
 
@@ -248,3 +290,73 @@ def test_search_garbled_measurement_fails(bad_code, bad):
 def test_search_limit_below_a_bisection(limit):
     with pytest.raises(MeasurementError):
         trim.search_code(linear_oscillator(50.3, []), 64, TARGET, limit=limit)
+
+
+# ---------------------------------------------------------------------------
+# Search with codes measured before it
+# ---------------------------------------------------------------------------
+
+def hyperbolic_oscillator(crossing, calls):
+    # period = dead time + ramp, ramp falling as 1/current, current from
+    # CURRENTS; scaled so that the target sits at the fractional crossing
+    periods = 60 * NS + 1.9e-12 / CURRENTS
+    codes = np.arange(128)
+    scale = np.interp(crossing, codes, periods) * TARGET
+    def measure(code):
+        calls.append(code)
+        return scale / periods[code]
+    return measure
+
+
+@pytest.mark.parametrize("crossing", [8.4, 64.6, 104.2, 118.7])
+@pytest.mark.parametrize("offset", [-3, 1, 2])
+def test_search_known_codes_narrow_the_bracket(crossing, offset):
+    # a probe at 64 and a first guess a few codes off, as the trim command
+    # hands them over: the search then needs at most three more transients
+    calls = []
+    measure = hyperbolic_oscillator(crossing, calls)
+    guess = min(max(round(crossing) + offset, 0), 127)
+    known = [(64, measure(64))]
+    if guess != 64:
+        known.append((guess, measure(guess)))
+    start = round(crossing)
+    calls.clear()
+    result = trim.search_code(measure, start, TARGET, known=known)
+    assert result.reached
+    assert len(calls) <= 3, calls
+    assert not set(calls) & {code for code, _ in known}
+    assert_nearer_of_bracket(result, TARGET)
+    assert result.code == expected_code(hyperbolic_oscillator(crossing, []))[0]
+
+
+@pytest.mark.parametrize("crossing", [58.3, 95.5])
+def test_search_known_codes_count_against_the_limit(crossing):
+    # uneven weights and two known codes far from the crossing
+    for start in range(0, 128, 7):
+        calls = []
+        measure = binary_oscillator(crossing, calls)
+        known = [(64, measure(64)), (127 - start, measure(127 - start))] if start != 63 else [(64, measure(64))]
+        calls.clear()
+        result = trim.search_code(measure, start, TARGET, known=known)
+        assert len(calls) + len(known) <= 10, (start, calls)
+        assert result.reached
+        assert_nearer_of_bracket(result, TARGET)
+
+
+@pytest.mark.parametrize("known", [
+    [(64, 4e6), (64, 4.1e6)],
+    [(64,)],
+    [(128, 4e6)],
+    [(64, -4e6)],
+    [(64, float("nan"))],
+], ids=["code twice", "short pair", "code 128", "negative frequency", "nan frequency"])
+def test_search_known_rejects(known):
+    with pytest.raises(MeasurementError):
+        trim.search_code(linear_oscillator(50.3, []), 64, TARGET, known=known)
+
+
+def test_search_known_raise_the_needed_limit():
+    # two known codes and a whole bisection need ten
+    known = [(10, 3.9e6), (20, 3.95e6)]
+    with pytest.raises(MeasurementError):
+        trim.search_code(linear_oscillator(50.3, []), 64, TARGET, limit=9, known=known)

@@ -11,119 +11,65 @@ C {iopin.sym} -500 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 60 0 0 {name=p3 lab=INP}
 C {iopin.sym} -500 90 0 0 {name=p4 lab=INM}
 C {iopin.sym} -500 120 0 0 {name=p5 lab=PBIAS}
-C {iopin.sym} -500 150 0 0 {name=p6 lab=PCAS}
 C {iopin.sym} -500 180 0 0 {name=p7 lab=RUN}
 C {iopin.sym} -500 210 0 0 {name=p8 lab=RUN_B}
 C {iopin.sym} -500 240 0 0 {name=p9 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mtail1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail1}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail current, nine bias units (2.25 I)
-one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mtailc1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=PCAS}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=tail1}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {unit cascode} 540 60 0 0 0.2 0.2 {layer=4}
+T {tail current, nine bias units (2.25 I), no cascode:
+the tail current follows the trim code anyway, and a
+cascode left under 50 mV at ss, 0 C, 1.62 V; one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mtail2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=tail2}
+C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
 T {one bias unit, I/4} 1140 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mtailc2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=PCAS}
-C {lab_pin.sym} 1820 -30 0 1 {name=l15 lab=tail2}
-C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=VDD}
-T {unit cascode} 1740 60 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mtail3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tail3}
+C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PBIAS}
 C {lab_pin.sym} 20 270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDD}
 T {one bias unit, I/4} -60 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mtailc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 330 0 1 {name=l21 lab=tail}
-C {lab_pin.sym} 580 300 0 0 {name=l22 lab=PCAS}
-C {lab_pin.sym} 620 270 0 1 {name=l23 lab=tail3}
-C {lab_pin.sym} 620 300 0 1 {name=l24 lab=VDD}
-T {unit cascode} 540 360 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mtail4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=tail4}
+C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=PBIAS}
 C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VDD}
 T {one bias unit, I/4} 1140 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=Mtailc4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 330 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=PCAS}
-C {lab_pin.sym} 1820 270 0 1 {name=l31 lab=tail4}
-C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VDD}
-T {unit cascode} 1740 360 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=Mtail5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l33 lab=tail5}
+C {lab_pin.sym} 20 630 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=PBIAS}
 C {lab_pin.sym} 20 570 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
 T {one bias unit, I/4} -60 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=Mtailc5 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 580 600 0 0 {name=l38 lab=PCAS}
-C {lab_pin.sym} 620 570 0 1 {name=l39 lab=tail5}
-C {lab_pin.sym} 620 600 0 1 {name=l40 lab=VDD}
-T {unit cascode} 540 660 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mtail6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=tail6}
+C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=PBIAS}
 C {lab_pin.sym} 1220 570 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=VDD}
 T {one bias unit, I/4} 1140 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=Mtailc6 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 1780 600 0 0 {name=l46 lab=PCAS}
-C {lab_pin.sym} 1820 570 0 1 {name=l47 lab=tail6}
-C {lab_pin.sym} 1820 600 0 1 {name=l48 lab=VDD}
-T {unit cascode} 1740 660 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mtail7 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l49 lab=tail7}
+C {lab_pin.sym} 20 930 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=PBIAS}
 C {lab_pin.sym} 20 870 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 900 0 1 {name=l52 lab=VDD}
 T {one bias unit, I/4} -60 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mtailc7 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 930 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 580 900 0 0 {name=l54 lab=PCAS}
-C {lab_pin.sym} 620 870 0 1 {name=l55 lab=tail7}
-C {lab_pin.sym} 620 900 0 1 {name=l56 lab=VDD}
-T {unit cascode} 540 960 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mtail8 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l57 lab=tail8}
+C {lab_pin.sym} 1220 930 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=PBIAS}
 C {lab_pin.sym} 1220 870 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1220 900 0 1 {name=l60 lab=VDD}
 T {one bias unit, I/4} 1140 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 900 0 0 {name=Mtailc8 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 930 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 1780 900 0 0 {name=l62 lab=PCAS}
-C {lab_pin.sym} 1820 870 0 1 {name=l63 lab=tail8}
-C {lab_pin.sym} 1820 900 0 1 {name=l64 lab=VDD}
-T {unit cascode} 1740 960 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mtail9 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=tail9}
+C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=PBIAS}
 C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=VDD}
 T {one bias unit, I/4} -60 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Mtailc9 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 1 {name=l69 lab=tail}
-C {lab_pin.sym} 580 1200 0 0 {name=l70 lab=PCAS}
-C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=tail9}
-C {lab_pin.sym} 620 1200 0 1 {name=l72 lab=VDD}
-T {unit cascode} 540 1260 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=l73 lab=da}
 C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=INP}

@@ -8,10 +8,12 @@ stage now ends on a threshold replica: OUTN drives a small lvt PMOS
 mirror source-gate voltage below VDD, where the mirror's own gate sits. The
 copies and the mirror then see equal drain voltages at the trip point at any
 supply. Two inverters restore the edge. The tail has nine bias units
-(2.25 I), every NMOS copy is built from the loads' 1 um finger and every
+(2.25 I), without the cascodes they had when the figures of section 3 were
+taken (the note on the comparator's tail headroom), every NMOS copy is built
+from the loads' 1 um finger and every
 PMOS copy from the mirror's 1 um finger, and the inverters' PMOS are hvt to
 keep the power-down leakage low. The instance names and models that the
-headroom bench probes (Minp, Minm, Mtail1, Mtailc1, all pfet_01v8_lvt) and
+headroom bench probes (Minp, Minm, Mtail1, all pfet_01v8_lvt) and
 the node db that the noise bench probes are kept.
 
 1. Symptom

@@ -81,7 +81,7 @@ that the bench serves in the sign-off.
      - 1.41 us
      - 0.85 us
    * - headroom, saturation (50 mV or more)
-     - -14.3 mV
+     - -14.3 mV (61.5 mV without the comparator's tail cascodes)
      - 77.7 mV
      - 63.8 mV
      - 57.8 mV
@@ -102,12 +102,18 @@ every crossing: code 0 gives 2.19 to 3.67 MHz and code 127 gives 4.77 to
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_rclow, code 127 draws the most current of any case (8.8 uA), and two
-margins are lost there. The comparator's tail cascode (xcmp.xmtailc1) has
--14.3 mV of V_DS - V_DSAT, and the TC device's triode margin is -6.7 mV. The
-oscillator still runs with a 50% duty at that crossing, and code 127 is far
-above any trim code (ss_rclow trims near code 60 by the osc figures). The
-case is not mended in this step. It is listed in the pending list as
-crossing_ss_rclow_headroom, with both figures.
+margins were lost there. The comparator's tail cascode (xcmp.xmtailc1) had
+-14.3 mV of V_DS - V_DSAT, and the TC device's triode margin was -6.7 mV.
+The oscillator still runs with a 50% duty at that crossing, and code 127 is
+far above any trim code (ss_rclow trims near code 60 by the osc figures).
+
+The comparator has since lost its tail cascodes (the note on the
+comparator's tail headroom). The headroom bench at ss_rclow, run again on
+the schematic (``signoff sim signoff/crossings/crossings.toml headroom
+--corner ss_rclow``), gave 61.5 mV as the saturation figure (the mirror's
+input device) and 164 to 296 mV for the comparator's tail unit. The TC
+device's triode margin is still -6.66 mV; it is not mended and stays in the
+pending list as crossing_ss_rclow_headroom.
 
 2.2 Fast devices, cold, low supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

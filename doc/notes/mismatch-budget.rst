@@ -56,3 +56,14 @@ The fix that remains is to chop the comparator by the divider's phase, so
 that its offset cancels over the two ramps of one output period, as the
 comparator note proposes. The mismatch figures of trim_code and trim_reached
 over ten samples at each corner are in the README's results.
+
+On the extracted core
+---------------------
+
+In the whole run of 2026-12-24 started 17:37 UTC, with bt_core on its
+extracted netlist, the thirty mismatch trims landed on codes 99 to 113
+(ss_cold), 64 to 82 (tt) and 15 to 39 (ff_hot), all inside the window, and
+within -0.39% and +0.39% of 4.000 MHz. The extracted core holds one device a
+finger, so its mismatch draws are not those of the schematic run, where
+ff_hot's sample 1 needed code 1; these thirty draws fell inside the window,
+but the budget of 1% sigma is still not met by the comparator's offset.

@@ -10,7 +10,7 @@ import numpy as np
 
 from .errors import MeasurementError
 
-__all__ = ["MeasurementError", "SearchResult", "predict_code", "search_code"]
+__all__ = ["MeasurementError", "SearchResult", "predict_code", "refit_code", "search_code"]
 
 CODES        = 128
 LOWEST_CODE  = 0
@@ -43,6 +43,19 @@ def _positive(value, name):
     return number
 
 
+def _currents(values):
+    try:
+        currents = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("currents must be numbers") from None
+    if currents.shape != (CODES,):
+        raise MeasurementError(
+            f"currents has shape {currents.shape}, expected ({CODES},)")
+    if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
+        raise MeasurementError("currents must be finite and positive")
+    return currents
+
+
 # ---------------------------------------------------------------------------
 # Prediction from the V-to-I table
 # ---------------------------------------------------------------------------
@@ -53,15 +66,7 @@ def predict_code(currents, code_measured, period_measured, dead_time,
 
     The ramp time scales as 1/current while the dead time stays fixed.
     """
-    try:
-        currents = np.asarray(currents, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("currents must be numbers") from None
-    if currents.shape != (CODES,):
-        raise MeasurementError(
-            f"currents has shape {currents.shape}, expected ({CODES},)")
-    if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
-        raise MeasurementError("currents must be finite and positive")
+    currents = _currents(currents)
 
     code_measured = _code(code_measured, "code_measured")
     period_measured = _positive(period_measured, "period_measured")
@@ -76,6 +81,37 @@ def predict_code(currents, code_measured, period_measured, dead_time,
 
     ramp = (period_measured - dead_time) * currents[code_measured] / currents
     predicted = dead_time + ramp
+    return int(np.argmin(np.abs(predicted - target_period)))
+
+
+def refit_code(currents, first, second, target_period):
+    """Code nearest target_period from two measured (code, period) points.
+
+    The period is T(code) = t_dead + K / I(code): the ramp time scales as
+    1/current and the dead time stays fixed. Two points fix t_dead and K,
+    which corrects the dead time that predict_code took from one waveform.
+    Returns None when the two points do not give a period that falls as the
+    current rises (K not positive), so that the caller keeps its guess.
+    """
+    currents = _currents(currents)
+    points = []
+    for name, point in (("first", first), ("second", second)):
+        try:
+            code, period = point
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} must be a (code, period) pair, not {point!r}") from None
+        points.append((_code(code, f"{name} code"), _positive(period, f"{name} period")))
+    (code_a, period_a), (code_b, period_b) = points
+    if currents[code_a] == currents[code_b]:
+        raise MeasurementError(
+            f"codes {code_a} and {code_b} have the same current, so they fix no slope")
+    target_period = _positive(target_period, "target_period")
+
+    gain = (period_a - period_b) / (1 / currents[code_a] - 1 / currents[code_b])
+    if not gain > 0:
+        return None
+    dead_time = period_a - gain / currents[code_a]
+    predicted = dead_time + gain / currents
     return int(np.argmin(np.abs(predicted - target_period)))
 
 
@@ -106,14 +142,16 @@ def _bisections(width):
 
 
 def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
-                limit=MEASUREMENTS):
+                limit=MEASUREMENTS, known=()):
     """Trim code for target, searched from a predicted start.
 
     Frequency must rise with code. The search keeps a bracket around the
     target, steps next to the crossing that the last two codes predict when
     it is near, bisects otherwise, and ends on the nearer of two adjacent
     codes, the lower one on a tie. A target beyond the range ends on the
-    range end with reached False.
+    range end with reached False. known holds (code, frequency) pairs
+    measured before the search, in the order taken; they narrow the first
+    bracket and count against limit.
     """
     lowest = _code(lowest, "lowest")
     highest = _code(highest, "highest")
@@ -122,14 +160,21 @@ def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
         raise MeasurementError(f"start {start} is outside {lowest}..{highest}")
     target = _positive(target, "target")
     limit = operator.index(limit)
-    needed = 1 + _bisections(highest - lowest + 1)
+    try:
+        known = [(_code(code, "known code"), _positive(frequency, f"known frequency at code {code}"))
+                 for code, frequency in known]
+    except (TypeError, ValueError):
+        raise MeasurementError("known must hold (code, frequency) pairs") from None
+    if len({code for code, _ in known}) != len(known):
+        raise MeasurementError("known names a code twice")
+    needed = len(known) + 1 + _bisections(highest - lowest + 1)
     if limit < needed:
         raise MeasurementError(
-            f"limit {limit} is below the {needed} measurements that a "
-            f"bisection of {lowest}..{highest} can need")
+            f"limit {limit} is below the {needed} measurements that "
+            f"{len(known)} known codes and a bisection of {lowest}..{highest} can need")
 
-    tried = []
-    measured = {}
+    tried = list(known)
+    measured = dict(known)
 
     def error(code):
         if code not in measured:
@@ -166,6 +211,16 @@ def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
     if error(start) == 0:
         return result(start, True)
     below, above = (start, highest + 1) if error(start) < 0 else (lowest - 1, start)
+    # Known codes inside the range narrow the bracket where they agree with it.
+    for code, _ in known:
+        if not lowest <= code <= highest:
+            continue
+        if error(code) == 0:
+            return result(code, True)
+        if error(code) < 0 and below < code < above:
+            below = code
+        elif error(code) > 0 and below < code < above:
+            above = code
 
     # A step toward the crossing is taken only while the measurements left
     # still bisect the wider side it may leave, so the limit always holds.

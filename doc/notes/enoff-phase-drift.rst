@@ -1,0 +1,41 @@
+Enable falls off their planned phase
+====================================
+
+1. Symptom
+----------
+
+In the whole run of 2026-12-24 started 17:37 UTC, with bt_core on its
+extracted netlist, the enoff bench stopped at ff_hot, 0 C, 1.98 V: "enable
+fall 3 at phase 0.002, planned 0.5". last_pulse and pulses_after_disable
+then had no value at that point, and the planned fault enable_bypasses_latch
+could not be judged. The eleven other points gave last_pulse 99.996% or more
+and no late pulse.
+
+2. What the run shows
+---------------------
+
+The bench plans its five judged falls from one probe transient, on the
+assumption that CLK_OUT rises at the same delays after every enable that
+follows an earlier wake. The first CLK_OUT rise after each of the six
+enables, read from the run's waveform, was 177.5, 193.4, 193.7, 130.4,
+130.4 and 130.4 ns: from the fourth enable on, the first rise comes 63 ns
+earlier, and the first period is 151 ns against 182 ns, while the later
+periods are the same. At every other point of the run the six delays agree
+within 2 ns after the first.
+
+3. Cause, as far as it was followed
+-----------------------------------
+
+An early first comparator trip after enable, in some wakes and not in
+others, shortens the first ramp. Which node carries the difference from one
+disable to the next was not found; the falls before the fourth enable came
+at phase 0.3, those before the second and third at other phases, so the
+phase of the fall alone does not explain it.
+
+4. Fix
+------
+
+None yet. The bench's check on the phase is kept, since it is what shows
+that the five falls cover the period. Planning each fall from a rise of its
+own wake, in a transient of its own, would remove the assumption at about
+the same cost. The rows and the fault stay in the pending list.

@@ -10,8 +10,7 @@ prints it when README is not given). Each row gives the check's own text
 for its worst figure, which names the corner and point, and the netlist
 of the row's values: the schematic, or the extracted core where bt_core ran
 on its extracted netlist (the other blocks have no layout and always run on
-their schematics). Every figure comes from the
-run named by RUN_NAME.
+their schematics). Every figure comes from the run named by RUN_NAME.
 """
 import csv
 import json

@@ -217,10 +217,11 @@ def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
             continue
         if error(code) == 0:
             return result(code, True)
-        if error(code) < 0 and below < code < above:
-            below = code
-        elif error(code) > 0 and below < code < above:
-            above = code
+        if below < code < above:
+            if error(code) < 0:
+                below = code
+            else:
+                above = code
 
     # A step toward the crossing is taken only while the measurements left
     # still bisect the wider side it may leave, so the limit always holds.

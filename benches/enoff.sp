@@ -9,41 +9,85 @@
 * ---------------------------------------------------------------------------
 * Enable, a conditioning wake and five judged ones
 * ---------------------------------------------------------------------------
-* CLK_OUT rises at the same delays after every enable edge that follows an
-* earlier wake. Enable falls one anchor after it rose, which lands on a
-* settled rise, plus 0.1, 0.3, 0.5, 0.7 and 0.9 of the period. The first
-* transient measures anchor and period at the corner and alterparam sets
-* them for the second. The defaults hold enable high through the first.
+* Each judged wake plans its own fall: once the wake has run for settle, the
+* next CLK_OUT rise sets a latch, and the latch's edge, delayed by 0.1, 0.3,
+* 0.5, 0.7 or 0.9 of the period through an ideal line, ends enable. The first
+* rise after enable can come earlier in one wake than in another (design
+* note "Enable falls off their planned phase"), so no fall is planned from
+* another wake. The first transient measures the period at the corner, and
+* alterparam sets it and a settle of 1.2 us for the second; the default
+* settle keeps every latch unarmed through the first.
 *
 * A wake from the operating point at time zero runs about 6 ns ahead of the
 * later ones, so a first wake of 1.2 us only conditions the circuit. Its own
 * fall is still judged for the last pulse.
-.param anchor = 3u
 .param period = 250n
+.param settle = 3u
 .param low    = 0.4u
 .param rise0  = 0.1u
 .param fall0  = 1.3u
 .param rise1  = 1.7u
-.param fall1  = {rise1 + anchor + 0.1*period}
-.param rise2  = {fall1 + low}
-.param fall2  = {rise2 + anchor + 0.3*period}
-.param rise3  = {fall2 + low}
-.param fall3  = {rise3 + anchor + 0.5*period}
-.param rise4  = {fall3 + low}
-.param fall4  = {rise4 + anchor + 0.7*period}
-.param rise5  = {fall4 + low}
-.param fall5  = {rise5 + anchor + 0.9*period}
-.param stop   = {fall5 + low}
+.param arm1   = {rise1 + settle}
+.param end1   = {arm1 + 2*period}
+.param rise2  = {end1 + low}
+.param arm2   = {rise2 + settle}
+.param end2   = {arm2 + 2*period}
+.param rise3  = {end2 + low}
+.param arm3   = {rise3 + settle}
+.param end3   = {arm3 + 2*period}
+.param rise4  = {end3 + low}
+.param arm4   = {rise4 + settle}
+.param end4   = {arm4 + 2*period}
+.param rise5  = {end4 + low}
+.param arm5   = {rise5 + settle}
+.param end5   = {arm5 + 2*period}
+.param stop   = {end5 + low}
 
 vdd   vdd  0 {vdd}
-ven   en_s 0 pwl(0 0
-+ {rise0} 0 {rise0+1n} {vdd} {fall0} {vdd} {fall0+1n} 0
-+ {rise1} 0 {rise1+1n} {vdd} {fall1} {vdd} {fall1+1n} 0
-+ {rise2} 0 {rise2+1n} {vdd} {fall2} {vdd} {fall2+1n} 0
-+ {rise3} 0 {rise3+1n} {vdd} {fall3} {vdd} {fall3+1n} 0
-+ {rise4} 0 {rise4+1n} {vdd} {fall4} {vdd} {fall4+1n} 0
-+ {rise5} 0 {rise5+1n} {vdd} {fall5} {vdd} {fall5+1n} 0
-+ {stop} 0)
+
+* windows of enable, 1 while a wake may run
+vw0   w0 0 pwl(0 0 {rise0} 0 {rise0+1n} 1 {fall0} 1 {fall0+1n} 0)
+vw1   w1 0 pwl(0 0 {rise1} 0 {rise1+1n} 1 {end1} 1 {end1+1n} 0)
+vw2   w2 0 pwl(0 0 {rise2} 0 {rise2+1n} 1 {end2} 1 {end2+1n} 0)
+vw3   w3 0 pwl(0 0 {rise3} 0 {rise3+1n} 1 {end3} 1 {end3+1n} 0)
+vw4   w4 0 pwl(0 0 {rise4} 0 {rise4+1n} 1 {end4} 1 {end4+1n} 0)
+vw5   w5 0 pwl(0 0 {rise5} 0 {rise5+1n} 1 {end5} 1 {end5+1n} 0)
+
+* arming steps, 1 from settle after each rise of enable
+va1   a1 0 pwl(0 0 {arm1} 0 {arm1+1n} 1)
+va2   a2 0 pwl(0 0 {arm2} 0 {arm2+1n} 1)
+va3   a3 0 pwl(0 0 {arm3} 0 {arm3+1n} 1)
+va4   a4 0 pwl(0 0 {arm4} 0 {arm4+1n} 1)
+va5   a5 0 pwl(0 0 {arm5} 0 {arm5+1n} 1)
+
+* one latch pair and delay for each judged fall: p sets while CLK_OUT is low
+* once armed, so that q sets at the next rise and not inside a high pulse
+* that the arming step fell in; each charges at 1 V/ns and holds at 1.2 V
+.subckt enoff_fall arm clk q_late vdd=1.8 delay=25n
+bp    0 p  i = {1m}*u(v(arm)-0.5)*u({vdd/2}-v(clk))*u(1.2-v(p))
+cp    p 0 1p
+rp    p 0 1g
+bq    0 q  i = {1m}*u(v(p)-0.6)*u(v(clk)-{vdd/2})*u(1.2-v(q))
+cq    q 0 1p
+rq    q 0 1g
+eq    qb 0 q 0 1
+rs    qb qs 50
+tline qs 0 q_late 0 z0=50 td={delay}
+rl    q_late 0 50
+.ends enoff_fall
+xf1   a1 clk d1 enoff_fall vdd={vdd} delay={0.1*period}
+xf2   a2 clk d2 enoff_fall vdd={vdd} delay={0.3*period}
+xf3   a3 clk d3 enoff_fall vdd={vdd} delay={0.5*period}
+xf4   a4 clk d4 enoff_fall vdd={vdd} delay={0.7*period}
+xf5   a5 clk d5 enoff_fall vdd={vdd} delay={0.9*period}
+
+* the line halves the latch's 1.2 V, so 0.5 V at its far end ends enable
+ben   en_s 0 v = {vdd}*(v(w0)
++       + v(w1)*(1 - min(max(2*v(d1), 0), 1))
++       + v(w2)*(1 - min(max(2*v(d2), 0), 1))
++       + v(w3)*(1 - min(max(2*v(d3), 0), 1))
++       + v(w4)*(1 - min(max(2*v(d4), 0), 1))
++       + v(w5)*(1 - min(max(2*v(d5), 0), 1)))
 ren   en_s en 1k
 
 .control
@@ -52,20 +96,19 @@ set wr_vecnames
 set numdgt=12
 save v(clk) v(en) v(vdd)
 
-* anchor and period from the second wake, which starts at rise1
+* period of the first judged wake, which starts at rise1
 tran 0.1n 3.9u 0 1n
 let clk_share = v(clk)/v(vdd)
 meas tran probe_rise1 when clk_share=0.5 rise=1 from=2.7u
 meas tran probe_rise3 when clk_share=0.5 rise=3 from=2.7u
-let anchor = probe_rise1 - 1.7u
 let period = (probe_rise3 - probe_rise1)/2
-alterparam anchor = $&anchor
 alterparam period = $&period
+alterparam settle = 1.2u
 reset
 
 * conditioning wake and five judged wakes
-let times = @ven[coeffs]
-let stop = times[length(times) - 2]
+let times = @vw5[coeffs]
+let stop = times[length(times) - 2] + 0.4u
 tran 0.1n $&stop 0 1n
 wrdata enoff v(clk) v(en)
 .endc

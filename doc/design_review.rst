@@ -412,14 +412,20 @@ The first whole run with bt_core on its extracted netlist (started
      - met: 49.998 to 50.017%
    * - X-3
      - Start-up after a supply ramp took 3.34 us at ss_cold, 0 C, 1.62 V.
-     - None yet (note "Start-up after a supply ramp on the extracted
-       core").
-     - startup, startup_clock
-     - open, pending
+     - The TC amplifier's compensation MIM on og2 8 um square in place of
+       12 um, so that the TC bias bootstraps before the start-up kick lets
+       go (note "Start-up after a supply ramp on the extracted core"); the
+       TC loop keeps 62.8 degrees of phase margin at worst.
+     - startup, startup_clock, loop_phase_margin
+     - met: 0.208 to 0.561 us over the twelve points (whole run of
+       23:13 UTC)
    * - X-4
      - The enoff bench's planned falls missed their phase at ff_hot, 0 C,
        1.98 V, so last_pulse, pulses_after_disable and the fault
        enable_bypasses_latch had no value there.
-     - None yet (note "Enable falls off their planned phase").
+     - Each judged wake plans its own fall from a CLK_OUT rise of its own,
+       in the same transient (note "Enable falls off their planned
+       phase").
      - last_pulse, pulses_after_disable, enable_bypasses_latch
-     - open, pending
+     - met: falls at phases 0.102 to 0.903, last_pulse 99.997% or more and
+       no late pulse at the twelve points (whole run of 23:13 UTC)

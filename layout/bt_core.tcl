@@ -44,7 +44,7 @@ set tc_load_fingers     2
 set tc_follower_width   100
 set tc_follower_length  0.5
 set tc_follower_fingers 10
-set tc_comp_cap         12
+set tc_comp_cap         8
 set divider_width       0.35
 set divider_length      50
 set divider_count       12

@@ -84,10 +84,10 @@ C {lab_pin.sym} 1180 600 0 0 {name=l40 lab=og2}
 C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=VTC}
 C {lab_pin.sym} 1220 600 0 1 {name=l42 lab=VSS}
 T {weak inversion keeps the TC pair saturated} 1140 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Ccc2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Ccc2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 1 {name=l43 lab=og2}
 C {lab_pin.sym} 1800 630 0 1 {name=l44 lab=VSS}
-T {TC bias dominant pole, PM over 65 deg} 1740 660 0 0 0.2 0.2 {layer=4}
+T {TC bias dominant pole, small enough to start at ss, 0 C; PM over 62 deg} 1740 660 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rrd1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 930 0 1 {name=l45 lab=VTC}
 C {lab_pin.sym} 0 870 0 1 {name=l46 lab=d1}

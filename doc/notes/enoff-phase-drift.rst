@@ -35,7 +35,17 @@ phase of the fall alone does not explain it.
 4. Fix
 ------
 
-None yet. The bench's check on the phase is kept, since it is what shows
-that the five falls cover the period. Planning each fall from a rise of its
-own wake, in a transient of its own, would remove the assumption at about
-the same cost. The rows and the fault stay in the pending list.
+Each judged wake now plans its own fall, in the same transient. From 1.2 us
+after enable rises, the next CLK_OUT rise sets a latch in the deck (two
+B-source latches, so that an arming step that falls inside a high pulse
+waits for the next rise), and the latch's edge, delayed by 0.1, 0.3, 0.5,
+0.7 or 0.9 of the period through an ideal transmission line, ends enable.
+The first transient now measures only the period. The post script's check
+of each fall's phase is kept.
+
+The bench at the failing point (``signoff sim signoff/bugle_tick.toml enoff
+--corner ff_hot --at temp=0 --at vdd=1.98``, 2026-12-24 22:20 UTC, extracted
+core) put the five falls at phases 0.103, 0.303, 0.503, 0.703 and 0.903, and
+gave last_pulse 100% and no late pulse. A first version that set the latch
+on CLK_OUT being high, not on its rise, put fall 1 at phase 0.451, since its
+arming step fell inside a high pulse.

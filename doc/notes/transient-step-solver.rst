@@ -108,3 +108,48 @@ one transient at code 127, 13,757 time points of which 3,470 rejected). A
 transient on the extracted core costs two to three times one on the
 schematic; about half of that is loading the extracted core's devices and
 capacitors, the rest is the factorisation.
+
+6. The whole run against CI's 30 minutes
+----------------------------------------
+
+The whole run of 2026-12-24 started 17:37 UTC took 67 minutes on eight
+cores, and the clean-clone CI of commit e9838ad 69 minutes, against the
+30 minutes that the corners step asks of CI. The run folders' times show
+where it goes: signoff runs the benches' runs from one queue, and about
+440 core-minutes of it are transients on the extracted core (trim 33 runs
+of 4 to 5 min each, enoff, wakeup, drift and osc 12 runs of 3 to 5 min
+each, and the planted fault enable_bypasses_latch, which runs enoff again
+at all twelve points).
+
+Attempts, recorded for the pending row whole_run_time:
+
+1. KLU, a 1 ns step ceiling, a 1 fC charge tolerance and a trim search of
+   2 to 4 transients (sections 3 and 4, and the trim search): from well
+   over an hour to the 67 minutes above.
+2. A project-made netlist of the drawn core, which signoff accepts in
+   place of Magic's (``extracted = "path"``, if it matches the schematic
+   and keeps at least half of Magic's capacitance). A script, run by hand
+   on 2026-12-24 at 21:45 UTC and not kept, grounded every coupling
+   capacitor under 1 fF to both its nets and merged parallel fingers into
+   one device with m and mult. On the osc deck at tt, 0 C, 1.62 V, code
+   64, 2 us, alone on the machine, the load time fell from 18.5 s to 8.8 s
+   and the factor time from 9.4 s to 1.8 s (36 s to 15 s in all), and the
+   settled period was the same to 0.001% (260.65 ns). The first CLK_OUT
+   rise after enable came 31 ns earlier (303 ns against 334 ns), so the
+   reduced netlist is not the drawn core for wake-up and start-up. Not
+   taken: the sign-off would then judge a netlist that the project made,
+   for a saving that still leaves the run near 35 minutes.
+
+The whole run of 2026-12-24 started 23:13 UTC, after the start-up and
+enoff fixes, took 67 minutes again: 55 minutes for the rows and 11 for the
+planted fault. The span of each run folder's files, added up by a short
+script run by hand on its build folder, gives about 496 core-minutes: trim
+119, enoff 70, the fault's enoff 66, array 50, drift 48, wakeup 45, osc 45,
+startup 43, and under 11 for the rest. On eight cores that is a floor of
+62 minutes, whatever the order of the queue.
+
+The trim record, already cut from 3.2 us to 2.6 us in attempt 1, cannot be
+cut further without measuring fewer than five settled periods, and no other
+bench's record was cut, since each holds what its row needs. Two attempts
+are recorded here, not three. The whole run stays over 30 minutes, and
+whole_run_time stays pending with its latest figure.

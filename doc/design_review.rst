@@ -377,9 +377,10 @@ The review of revision A found R-1 to R-7. Their handling is below.
        resized for the extracted RAMP capacitance (note "Extracted RAMP
        capacitance"). The schematic run of trim_code and trim_reached is
        the one of 14:50 UTC in A-2.
-     - every row; whole_run_time on the pending list (67 minutes)
-     - applied; startup and the enoff bench miss on the extracted core
-       (section 5)
+     - every row; whole_run_time on the pending list (67 minutes in the
+       runs of 17:37 and 23:13 UTC)
+     - applied; the start-up and enoff cases that the extracted core first
+       missed are met since the run of 23:13 UTC (section 5)
 
 5. Whole run on the extracted core
 ==================================
@@ -415,7 +416,8 @@ The first whole run with bt_core on its extracted netlist (started
      - The TC amplifier's compensation MIM on og2 8 um square in place of
        12 um, so that the TC bias bootstraps before the start-up kick lets
        go (note "Start-up after a supply ramp on the extracted core"); the
-       TC loop keeps 62.8 degrees of phase margin at worst.
+       TC loop keeps 62.3 degrees of phase margin at worst in the whole
+       run of 23:13 UTC.
      - startup, startup_clock, loop_phase_margin
      - met: 0.208 to 0.561 us over the twelve points (whole run of
        23:13 UTC)

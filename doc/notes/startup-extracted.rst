@@ -77,4 +77,6 @@ signoff/bugle_tick.toml``, extracted core, 8 um MIM on og2), clock_settle_us
 at the twelve points was 0.3353 to 0.5613 us at ss_cold (0 C, 1.62 V:
 0.5233 us; worst 85 C, 1.98 V), 0.3837 to 0.4703 us at tt and 0.2079 to
 0.3019 us at ff_hot, against 2 us. The startup and startup_clock rows hold,
-and have left the pending list.
+and have left the pending list. In the same run the loop bench gave a TC
+loop phase margin of 62.3 degrees at worst (ff_hot, 85 C, 1.98 V, code 127)
+and a main loop margin of 66.6 degrees, against 55.

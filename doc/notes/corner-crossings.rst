@@ -55,11 +55,16 @@ that the bench serves in the sign-off.
      - ff_rchigh
      - ss_hot
      - ff_cold_low
-   * - loop, phase margin (55 deg or more)
+   * - loop, phase margin (55 deg or more), 12 um TC compensation
      - 71.3 deg
      - 73.3 deg
      - 73.1 deg
      - 72.4 deg
+   * - loop, phase margin, 8 um TC compensation (see 2.3)
+     - 60.5 deg
+     - 63.4 deg
+     - 63.5 deg
+     - 61.4 deg
    * - powerdown (100 nA or less)
      - 0.14 nA
      - 64.8 nA
@@ -122,3 +127,14 @@ The first array run at ff_cold_low gave a smallest step of -96 LSB. That run
 was made before the DC benches gained their operating-point guess (the note
 on false steps in the DC sweeps). The rerun with the guess gave 0.452 LSB (``signoff sim
 signoff/crossings/crossings.toml array --corner ff_cold_low``).
+
+2.3 Loop after the TC compensation change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The TC amplifier's compensation capacitor went from 12 um to 8 um square for
+start-up (the note on start-up after a supply ramp on the extracted core).
+The loop bench was run again at the four crossings on the schematic on
+2026-12-25 at 01:40 UTC (``signoff sim signoff/crossings/crossings.toml loop
+-j 1``). The TC loop's margin fell to 60.5 deg at worst (ss_rclow), against
+55; the main loop's stayed at 71.9 deg or more. The other benches were not
+run again after the change.

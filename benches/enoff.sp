@@ -51,7 +51,7 @@ vw1   w1 0 pwl(0 0 {rise1} 0 {rise1+1n} 1 {end1} 1 {end1+1n} 0)
 vw2   w2 0 pwl(0 0 {rise2} 0 {rise2+1n} 1 {end2} 1 {end2+1n} 0)
 vw3   w3 0 pwl(0 0 {rise3} 0 {rise3+1n} 1 {end3} 1 {end3+1n} 0)
 vw4   w4 0 pwl(0 0 {rise4} 0 {rise4+1n} 1 {end4} 1 {end4+1n} 0)
-vw5   w5 0 pwl(0 0 {rise5} 0 {rise5+1n} 1 {end5} 1 {end5+1n} 0)
+vw5   w5 0 pwl(0 0 {rise5} 0 {rise5+1n} 1 {end5} 1 {end5+1n} 0 {stop} 0)
 
 * arming steps, 1 from settle after each rise of enable
 va1   a1 0 pwl(0 0 {arm1} 0 {arm1+1n} 1)
@@ -107,8 +107,9 @@ alterparam settle = 1.2u
 reset
 
 * conditioning wake and five judged wakes
+* the last point of the last window is the stop time
 let times = @vw5[coeffs]
-let stop = times[length(times) - 2] + 0.4u
+let stop = times[length(times) - 2]
 tran 0.1n $&stop 0 1n
 wrdata enoff v(clk) v(en)
 .endc

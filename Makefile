@@ -10,7 +10,7 @@ CONFIG   = signoff/bugle_tick.toml
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-.PHONY: all netlists trim-array check-generated test signoff clock osc clean layout layout-png
+.PHONY: all netlists trim-array check-generated test signoff clock osc model logic flow datasheet clean layout layout-png core-minutes
 
 all: netlists
 
@@ -27,18 +27,18 @@ build/netlist/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 # Generated schematic
 # ---------------------------------------------------------------------------
-build/generated/bt_trim_array.sch: tools/gen_trim_array.py tools/spice_to_xschem.py
+build/generated/bt_trim_array.sch: tools/gen_trim_array.py
 	@mkdir -p $(@D)
-	$(PYTHON) tools/gen_trim_array.py build/generated/bt_trim_array.draft.spice
-	$(PYTHON) tools/spice_to_xschem.py build/generated/bt_trim_array.draft.spice $@ \
-	  --title "trim resistor array and TC device"
+	$(PYTHON) tools/gen_trim_array.py $@
 
 trim-array: build/generated/bt_trim_array.sch
 	cp $< xschem/bt_trim_array.sch
 
+# every patch is tried on a copy of the folders that the patches name
 check-generated: build/generated/bt_trim_array.sch
 	cmp $< xschem/bt_trim_array.sch
-	@mkdir -p build/patched && rm -rf build/patched/xschem build/patched/layout && cp -r xschem layout build/patched/
+	@dirs=$$(sed -n 's|^+++ b/\([^/]*\)/.*|\1|p' tests/faults/*.patch | sort -u); \
+	  mkdir -p build/patched && for d in $$dirs; do rm -rf build/patched/$$d; done && cp -r $$dirs build/patched/
 	cd build/patched && for p in ../../tests/faults/*.patch; do patch -p1 --dry-run --quiet < $$p || exit 1; done
 
 # ---------------------------------------------------------------------------
@@ -64,14 +64,33 @@ test: netlists check-generated
 	$(PYTHON) -m pytest -q tests
 
 # trims the oscillator at tt, 27 C, 1.8 V and prints code and frequency
-clock: netlists
+clock: netlists layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-osc: netlists
+osc: netlists layout
 	signoff sim $(CONFIG) osc --corner tt
 
-signoff: netlists
+model: netlists layout
+	signoff sim $(CONFIG) model --corner tt
+
+logic: netlists layout
+	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
+
+# tables and curves of doc/datasheet.rst from a whole run; RUN names it
+RUN_FOLDER ?= build/signoff/bugle_tick
+datasheet:
+	@test -n "$(RUN)" || { echo "give RUN, the name of the whole run that made $(RUN_FOLDER)"; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) "$(RUN)"
+
+signoff: netlists layout
 	signoff run $(CONFIG)
+
+# core-minutes of each bench and planted fault of a whole run in RUN_FOLDER
+core-minutes:
+	$(PYTHON) tools/core_minutes.py $(RUN_FOLDER)
 
 clean:
 	rm -rf build

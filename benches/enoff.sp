@@ -14,19 +14,28 @@
 * 0.5, 0.7 or 0.9 of the period through an ideal line, ends enable. The first
 * rise after enable can come earlier in one wake than in another (design
 * note "Enable falls off their planned phase"), so no fall is planned from
-* another wake. The first transient measures the period at the corner, and
-* alterparam sets it and a settle of 1.2 us for the second; the default
-* settle keeps every latch unarmed through the first.
+* another wake.
 *
 * A wake from the operating point at time zero runs about 6 ns ahead of the
-* later ones, so a first wake of 1.2 us only conditions the circuit. Its own
-* fall is still judged for the last pulse.
+* later ones, so the first wake only conditions the circuit. Its own fall is
+* still judged for the last pulse. The first transient holds that wake open
+* (hold) and measures the period in it, with every latch unarmed by the
+* default settle. alterparam then sets the period, a hold of 1 us and a
+* settle of 0.8 us for the second.
+*
+* A settle of 0.8 us arms each latch after the second CLK_OUT rise of its
+* wake at the slowest corner (0.69 us after enable at ss_cold, 0 C, 1.62 V),
+* so the judged pulse is the third or a later one, whose width has settled
+* within 0.01% and the period before it within 0.05%. The first pulse is
+* short and the second 0.03% to 0.08% long, so the median high time stays a
+* settled one.
 .param period = 250n
 .param settle = 3u
+.param hold   = 3u
 .param low    = 0.4u
 .param rise0  = 0.1u
-.param fall0  = 1.3u
-.param rise1  = 1.7u
+.param fall0  = {rise0 + hold}
+.param rise1  = {fall0 + low}
 .param arm1   = {rise1 + settle}
 .param end1   = {arm1 + 2*period}
 .param rise2  = {end1 + low}
@@ -96,14 +105,16 @@ set wr_vecnames
 set numdgt=12
 save v(clk) v(en) v(vdd)
 
-* period of the first judged wake, which starts at rise1
-tran 0.1n 3.9u 0 1n
+* period of the conditioning wake, 1 us after enable
+* the record holds three rises after 1.1 us for periods up to 0.4 us
+tran 0.1n 2.3u 0 1n
 let clk_share = v(clk)/v(vdd)
-meas tran probe_rise1 when clk_share=0.5 rise=1 from=2.7u
-meas tran probe_rise3 when clk_share=0.5 rise=3 from=2.7u
+meas tran probe_rise1 when clk_share=0.5 rise=1 from=1.1u
+meas tran probe_rise3 when clk_share=0.5 rise=3 from=1.1u
 let period = (probe_rise3 - probe_rise1)/2
 alterparam period = $&period
-alterparam settle = 1.2u
+alterparam hold = 1u
+alterparam settle = 0.8u
 reset
 
 * conditioning wake and five judged wakes

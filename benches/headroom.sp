@@ -1,5 +1,4 @@
 * headroom.sp  V_DS - V_DSAT of the pairs, tails and mirror
-.param code=127
 .options num_threads=1
 
 vdd   vdd  0 {vdd}
@@ -7,13 +6,16 @@ vref  vref_s 0 {vref}
 rref  vref_s vref 1k
 vrun  run  0 {vdd}
 vrunb run_b 0 0
-vt6   t6 0 {vdd*floor(code/64)}
-vt5   t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4   t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3   t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2   t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0   t0 0 {vdd*(code-2*floor(code/2))}
+* Each pin keeps a source of its own, set for each code by alter. A code
+* source split into bits by B-sources changes the matrix and moved the
+* ff_hot figures in their sixth digit.
+vt6   t6 0 0
+vt5   t5 0 0
+vt4   t4 0 0
+vt3   t3 0 0
+vt2   t2 0 0
+vt1   t1 0 0
+vt0   t0 0 0
 
 * RAMP held at the threshold, the top of its swing, and the comparator balanced
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
@@ -29,8 +31,15 @@ vramp   ramp 0 {vref}
 .control
 set width=1000
 foreach c 0 127
-  alterparam code=$c
-  reset
+  * trim pins
+  let high = @vdd[dc]
+  alter vt6 dc = high*floor($c/64)
+  alter vt5 dc = high*(floor($c/32) - 2*floor($c/64))
+  alter vt4 dc = high*(floor($c/16) - 2*floor($c/32))
+  alter vt3 dc = high*(floor($c/8) - 2*floor($c/16))
+  alter vt2 dc = high*(floor($c/4) - 2*floor($c/8))
+  alter vt1 dc = high*(floor($c/2) - 2*floor($c/4))
+  alter vt0 dc = high*($c - 2*floor($c/2))
   op
   let m4 = abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m5 = abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xminm.msky130_fd_pr__pfet_01v8_lvt[vdsat])

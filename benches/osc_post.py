@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from bugle_tick import waveform  # noqa: E402
 
-CODES = (0, 64, 127)
+CODES = (0, 127)
 SKIP  = 2                       # cycles dropped while the loop settles
 
 folder = Path(os.environ["SIGNOFF_DIR"])

@@ -17,7 +17,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(clk) v(xdut.vr) v(vdd)
-tran 0.1n 15u 0 1n uic
+* The clock settles at most 0.56 us after the ramp (ss_cold, 85 C, 1.98 V),
+* and 12.5 us leaves five periods of 332 ns after it for the settled period.
+* The post script fails if fewer than four follow.
+tran 0.1n 12.5u 0 1n uic
 wrdata startup.txt v(clk) v(xdut.vr) v(vdd)
 .endc
 .end

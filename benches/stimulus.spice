@@ -6,14 +6,19 @@
 vref  vref_s 0 {vref}
 rref  vref_s vref 1k
 
-* trim code, each pin through 1 kOhm
-vt6   t6s 0 {vdd*floor(code/64)}
-vt5   t5s 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4   t4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3   t3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2   t2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1   t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0   t0s 0 {vdd*(code-2*floor(code/2))}
+* trim code: vcode holds the code as a voltage and vtrim the pins' high level,
+* and each pin follows its bit of the code; a deck steps the code with
+* "alter vcode dc = N", since alterparam and reset rebuild the circuit as a
+* new start does
+vcode code    0 {code}
+vtrim trim_hi 0 {vdd}
+bt6   t6s 0 v = v(trim_hi) * floor(v(code)/64 + 1e-6)
+bt5   t5s 0 v = v(trim_hi) * (floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
+bt4   t4s 0 v = v(trim_hi) * (floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
+bt3   t3s 0 v = v(trim_hi) * (floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
+bt2   t2s 0 v = v(trim_hi) * (floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
+bt1   t1s 0 v = v(trim_hi) * (floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
+bt0   t0s 0 v = v(trim_hi) * (floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
 rt6   t6s t6 1k
 rt5   t5s t5 1k
 rt4   t4s t4 1k

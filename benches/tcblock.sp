@@ -1,5 +1,4 @@
 * tcblock.sp  V-to-I current and TC device at trim codes 8 and 119
-.param code=8
 .options num_threads=1
 
 vdd   vdd  0 {vdd}
@@ -7,13 +6,16 @@ vref  vref_s 0 {vref}
 rref  vref_s vref 1k
 vrun  run  0 {vdd}
 vrunb run_b 0 0
-vt6   t6 0 {vdd*floor(code/64)}
-vt5   t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4   t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3   t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2   t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0   t0 0 {vdd*(code-2*floor(code/2))}
+* Each pin keeps a source of its own, set for each code by alter. A code
+* source split into bits by B-sources changes the matrix and moved the
+* ff_hot figures in their sixth digit.
+vt6   t6 0 0
+vt5   t5 0 0
+vt4   t4 0 0
+vt3   t3 0 0
+vt2   t2 0 0
+vt1   t1 0 0
+vt0   t0 0 0
 
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
 vrst    rst 0 0
@@ -26,8 +28,9 @@ vramp   ramp 0 {vref/2}
 .nodeset v(vr)=0.49 v(vtap)=0.49 v(pbias)={vdd-0.8} v(itail)={vdd-0.25} v(itc)={vdd-0.25} v(isu)={vdd} v(pcas)={vdd-1.1}
 
 .control
-alterparam code=8
-reset
+* code 8
+let high = @vdd[dc]
+alter vt3 dc = high
 op
 let i8_ua = i(vramp)*1e6
 let vtc8_mv = v(xcore.vtc)*1e3
@@ -35,8 +38,14 @@ let vr8_mv = v(vr)*1e3
 echo "i8_ua = $&i8_ua"
 echo "vtc8_mv = $&vtc8_mv"
 echo "vr8_mv = $&vr8_mv"
-alterparam code=119
-reset
+* code 119
+alter vt6 dc = high
+alter vt5 dc = high
+alter vt4 dc = high
+alter vt3 dc = 0
+alter vt2 dc = high
+alter vt1 dc = high
+alter vt0 dc = high
 op
 let i119_ua = i(vramp)*1e6
 let vtc119_mv = v(xcore.vtc)*1e3

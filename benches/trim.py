@@ -7,6 +7,7 @@ from oscillator import Bench
 
 bench = Bench()
 predicted, start, result = bench.trim()
+bench.close()
 print(f"predicted_code = {predicted}")
 print(f"refit_code = {start}")
 print(f"code = {result.code}")

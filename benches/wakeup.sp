@@ -16,10 +16,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(clk) v(en)
+* The slowest wake, at ss_cold, 0 C, 1.62 V and code 0, settles 1.55 us into
+* the record, and 3.6 us leaves the four periods of 448 ns that set the
+* settled period after it. The post script fails if a wake leaves fewer.
 foreach c 0 127
-  alterparam code=$c
-  reset
-  tran 0.1n 5.2u 0 1n
+  alter vcode dc = $c
+  tran 0.1n 3.6u 0 1n
   wrdata wakeup_code$c v(clk) v(en)
 end
 .endc

@@ -431,3 +431,95 @@ The first whole run with bt_core on its extracted netlist (started
      - last_pulse, pulses_after_disable, enable_bypasses_latch
      - met: falls at phases 0.102 to 0.903, last_pulse 99.997% or more and
        no late pulse at the twelve points (whole run of 23:13 UTC)
+
+6. Model, trim search and datasheet
+===================================
+
+The step that added the model, the trim search with its flow, the error
+budget and the datasheet found the cases below, and carries the items that
+the corners step left open. Each status gives the figure of the clean-clone
+CI run of 2026-12-25 started 07:56 UTC on commit 77e4607 (``bash .ci/run``
+with an empty HOME), read from its report and run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - ID
+     - Failing case
+     - Fix taken, or reason for none
+     - Covered by
+     - Status
+   * - M-1
+     - The model bench's search top held rst_n low from time zero and
+       enabled the model later, so the flip-flops of the oscillator's clock
+       domain never saw their reset and the search at ss_cold waited at
+       trim 64 until the time-out (note "Trim search benches in Icarus").
+     - The top drops rst_n 1 ns after the start. The fault was the
+       testbench's, and an asynchronous reset held low clears the
+       flip-flops in silicon.
+     - model_trim_search, logic_bench (reset in the middle of a search)
+     - met: searches end on codes 71, 105 and 27, within 0.22%
+   * - M-2
+     - The model left its low half period with a ``break``, which Icarus 12
+       refuses, and CI falls back to Debian's Icarus where none is found.
+     - The high half runs only while enable is still high, with no
+       ``break``. Both Icarus 12 and 13 compile the model and the search.
+     - model bench, logic bench
+     - met
+   * - M-3
+     - The logic bench accepts a final code whose count lies within one
+       count of the nearest code's. The search counts two separate windows
+       for a final pair, each off by up to one count, so a target within
+       one to two counts of the midpoint between two codes could fail a
+       case by chance.
+     - None taken. No case of the bench lies that close to a midpoint,
+       and the allowance is the search's own resolution of 0.05%.
+     - logic_bench
+     - open, no case affected: ten of ten cases pass
+   * - M-4
+     - The model is fitted at each corner's own temperature and supply,
+       while the trim bench trims at 27 °C and 1.8 V, so at ff_hot the
+       search on the model ends on code 27 and the trim bench on code 24.
+     - None needed. model_trim_search judges the search on the corner's
+       model, and trim_accuracy judges the trim on transistors.
+     - model_trim_search, trim_accuracy
+     - met: −0.088% to +0.213% on the model, −0.165% to +0.327% on
+       transistors
+   * - M-5
+     - ``make check-generated`` dry-ran the planted faults on a copy of
+       xschem/ and layout/ alone, so the logic fault, which patches rtl/,
+       could not apply.
+     - The target copies every folder that the patches name.
+     - make test
+     - met: four of four patches dry-run
+   * - M-6
+     - The whole run takes more than the 30 minutes that CI aims at
+       (pending row whole_run_time).
+     - Not mended in this step. Two attempts are recorded in the design
+       note "Transient step and solver", section 6.
+     - the whole CI run
+     - open, on the pending list with this run's time
+   * - M-7
+     - The comparator's offset is 22.1 mV σ against the plan's 2 mV, and the
+       untrimmed frequency spreads 3.8% to 4.1% σ over the mismatch samples
+       (error budget of the datasheet, section 5).
+     - Not mended in this step. Chopping by the divider's phase is the
+       plan's revision B-1.
+     - trim_code, trim_reached
+     - open, on the pending list (comparator_targets). The thirty samples
+       trim to codes 16 to 113 on the extracted core
+   * - M-8
+     - At ss with low resistors and capacitors, 0 C, 1.62 V, code 127, the
+       TC device's triode margin is −6.66 mV on the schematic (note "Corner
+       crossings").
+     - Not mended in this step.
+     - the crossings configuration, run outside CI
+     - open, on the pending list (crossing_ss_rclow_headroom)
+   * - M-9
+     - The stretch rows miss: jitter 0.087% at ff_hot against 0.05% (an
+       estimate from ``.noise``), drift −1.78% at tt, 85 C, 1.62 V against
+       ±1%.
+     - None taken in this step. Both gate nothing.
+     - jitter, drift_stretch
+     - open, on the pending list (jitter_stretch, drift_stretch)

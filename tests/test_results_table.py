@@ -85,3 +85,18 @@ def test_core_extracted_from_the_notes(tmp_path):
 
 def test_no_notes_means_schematic():
     assert not results_table.core_extracted(report([]))
+
+
+def test_model_and_logic_rows_name_their_source():
+    text = results_table.table(report([
+        {"name": "model_agreement", "status": "pass", "text": "-0.15 % (at least -1, at most 1) at ss_cold"},
+        {"name": "flow_slack", "status": "pass", "text": "0.098 ns (at least 0) at tt"},
+    ]), "run", {"model_agreement": {"schematic"}, "flow_slack": {"no netlist"}})
+    assert "| model_agreement | met | model against extracted core |" in text
+    assert "| flow_slack | met | routed logic |" in text
+
+
+def test_configured_netlist_is_read(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nlogic_reset,tt,0,,configured\n")
+    assert results_table.netlists(values) == {"logic_reset": {"no netlist"}}

@@ -360,3 +360,54 @@ def test_search_known_raise_the_needed_limit():
     known = [(10, 3.9e6), (20, 3.95e6)]
     with pytest.raises(MeasurementError):
         trim.search_code(linear_oscillator(50.3, []), 64, TARGET, limit=9, known=known)
+
+
+# ---------------------------------------------------------------------------
+# Whole trim
+# ---------------------------------------------------------------------------
+
+def oscillator(dead, gain):
+    """Transients of an oscillator with period t_dead + gain / I(code)."""
+    calls = []
+
+    def oscillate(code):
+        calls.append(code)
+        return 1 / (2 * dead + gain / CURRENTS[code]), dead
+
+    return oscillate, calls
+
+
+@pytest.mark.parametrize("dead_ns, expected", [(30, 45), (5, 40)])
+def test_trim_reaches_the_target_in_three_transients(dead_ns, expected):
+    # gain set so that code 40 gives 250 ns with 5 ns dead time; more dead
+    # time needs more current, so a higher code
+    gain = (250 * NS - 10 * NS) * CURRENTS[40]
+    oscillate, calls = oscillator(dead_ns * NS, gain)
+    predicted, start, result = trim.trim(CURRENTS, oscillate, 64, TARGET)
+    assert calls[0] == 64
+    assert len(calls) == len(set(calls)) <= 4
+    assert result.reached
+    periods = 2 * dead_ns * NS + gain / CURRENTS
+    assert result.code == int(np.argmin(np.abs(1 / periods - TARGET)))
+    assert abs(result.error_pct) < 0.5
+    if dead_ns == 5:
+        assert result.code == expected == predicted
+
+
+def test_trim_beyond_the_range():
+    oscillate, _ = oscillator(5 * NS, 400 * NS * CURRENTS[127])
+    _, _, result = trim.trim(CURRENTS, oscillate, 64, TARGET)
+    assert not result.reached
+    assert result.code == 127
+
+
+@pytest.mark.parametrize("frequency", [0.0, float("nan"), "fast"])
+def test_trim_garbled_probe_fails(frequency):
+    with pytest.raises(MeasurementError):
+        trim.trim(CURRENTS, lambda code: (frequency, 5 * NS), 64, TARGET)
+
+
+def test_trim_rejects_a_probe_outside_the_range():
+    oscillate, _ = oscillator(5 * NS, 240 * NS * CURRENTS[40])
+    with pytest.raises(MeasurementError):
+        trim.trim(CURRENTS, oscillate, 128, TARGET)

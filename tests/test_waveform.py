@@ -146,6 +146,15 @@ def test_wake_time_waits_for_last_stray_period():
     assert wide == pytest.approx((100 + 400 + 320 + 260) * NS, rel=1e-9)
 
 
+def test_periods_after_a_wake():
+    # wake ends at 1841 ns, after which the eleven 250 ns periods follow
+    spans = np.array([400, 320, 260, 248, 262, 251] + [250] * 10) * NS
+    _, (time, out) = clock_from_periods(1100 * NS, spans, 5500 * NS)
+    waveform.check_periods_after(time, out, 0.9, 2841 * NS, 4, "the wake")
+    with pytest.raises(MeasurementError, match="after the wake, need 12"):
+        waveform.check_periods_after(time, out, 0.9, 2841 * NS, 12, "the wake")
+
+
 def test_wake_time_failures():
     _, (time, out) = clock_from_periods(100 * NS, [250 * NS] * 4, 1500 * NS)
     with pytest.raises(MeasurementError):

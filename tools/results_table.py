@@ -23,7 +23,17 @@ END = "<!-- end of results table -->"
 STATUS = {"pass": "met", "fail": "missed", "open": "missed, pending"}
 
 
-NETLISTS = {"schematic": "schematic", "layout": "extracted core"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted core", "configured": "no netlist"}
+
+# rows whose figure comes from the model or the logic, not from a transistor bench
+SOURCES = {
+    "model_agreement":   "model against extracted core",
+    "model_trim_search": "model",
+    "logic_bench":       "logic around the model",
+    "logic_reset":       "logic",
+    "flow_violations":   "routed logic",
+    "flow_slack":        "routed logic",
+}
 CORE = "bt_core"
 SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
 
@@ -91,7 +101,10 @@ def table(report, run, kinds=None):
              "| Row | Status | Netlist | Worst figure, where, and spread |",
              "|-----|--------|---------|---------------------------------|"]
     for name, status, figure in rows(report):
-        netlist = "none" if status == "not built yet" else netlist_text(kinds.get(name))
+        if status == "not built yet":
+            netlist = "none"
+        else:
+            netlist = SOURCES.get(name) or netlist_text(kinds.get(name))
         lines.append(f"| {name} | {status} | {netlist} | {figure} |")
     for note in report["checks"]["spec"].get("notes", []):
         stretch = re.match(r"stretch row (\w+), (missed|met) on the (schematic|extracted[\w ]*?): (.*)$", note)

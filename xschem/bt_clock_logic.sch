@@ -4,134 +4,162 @@ K {}
 V {}
 S {}
 E {}
-T {bt_clock_logic.sch  reset pulse, divider and enable latch} -600 -300 0 0 0.5 0.5 {}
-T {Imported from its SPICE draft by tools/spice_to_xschem.py} -600 -250 0 0 0.3 0.3 {}
-C {iopin.sym} -500 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 30 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -500 60 0 0 {name=p3 lab=EN}
-C {iopin.sym} -500 90 0 0 {name=p4 lab=CMP}
-C {iopin.sym} -500 120 0 0 {name=p5 lab=PBIAS}
-C {iopin.sym} -500 150 0 0 {name=p6 lab=PCAS}
-C {iopin.sym} -500 180 0 0 {name=p7 lab=RST}
-C {iopin.sym} -500 210 0 0 {name=p8 lab=RUN}
-C {iopin.sym} -500 240 0 0 {name=p9 lab=RUN_B}
-C {iopin.sym} -500 270 0 0 {name=p10 lab=CLK_OUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mext1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ext1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {reset extension
-HOLD is charged by bias units after CMP falls, so the extension scales with I like the ramp.
-The MIM capacitor sets most of the HOLD load and matches the ramp capacitor type.
-one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mextc1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l5 lab=hold}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=PCAS}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=ext1}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {unit cascode} 540 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mext2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=ext2}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
-T {one bias unit, I/4} 1140 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mextc2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l13 lab=hold}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=PCAS}
-C {lab_pin.sym} 1820 -30 0 1 {name=l15 lab=ext2}
-C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=VDD}
-T {unit cascode} 1740 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mext3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l17 lab=ext3}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PBIAS}
-C {lab_pin.sym} 20 270 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDD}
-T {one bias unit, I/4} -60 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mextc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 330 0 1 {name=l21 lab=hold}
-C {lab_pin.sym} 580 300 0 0 {name=l22 lab=PCAS}
-C {lab_pin.sym} 620 270 0 1 {name=l23 lab=ext3}
-C {lab_pin.sym} 620 300 0 1 {name=l24 lab=VDD}
-T {unit cascode} 540 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mext4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=ext4}
-C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=PBIAS}
-C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VDD}
-T {one bias unit, I/4} 1140 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=Mextc4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 330 0 1 {name=l29 lab=hold}
-C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=PCAS}
-C {lab_pin.sym} 1820 270 0 1 {name=l31 lab=ext4}
-C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VDD}
-T {unit cascode} 1740 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chold model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l33 lab=hold}
-C {lab_pin.sym} 0 630 0 1 {name=l34 lab=VSS}
-T {sets the extension with four units} -60 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=Mdump W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l35 lab=hold}
-C {lab_pin.sym} 580 600 0 0 {name=l36 lab=CMP}
-C {lab_pin.sym} 620 630 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l38 lab=VSS}
-T {empties HOLD within the 0.8 ns CMP pulse at ff, 85 C} 540 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l39 lab=hold}
-C {lab_pin.sym} 1180 600 0 0 {name=l40 lab=RUN_B}
-C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 1220 600 0 1 {name=l42 lab=VSS}
-T {keeps HOLD low while disabled} 1140 660 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/inv_1.sym} 1800 600 0 0 {name=xholdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 600 0 0 {name=l43 lab=hold}
-C {lab_pin.sym} 1840 600 0 1 {name=l44 lab=holdn}
-T {single load on HOLD} 1740 660 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/or3_4.sym} 0 900 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 860 0 0 {name=l45 lab=CMP}
-C {lab_pin.sym} -60 900 0 0 {name=l46 lab=holdn}
-C {lab_pin.sym} -60 940 0 0 {name=l47 lab=RUN_B}
-C {lab_pin.sym} 60 900 0 1 {name=l48 lab=RST}
-T {reset driver
-only kit cell between CMP and RST, drives the ramp switch} -60 960 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/dfrbp_2.sym} 600 900 0 0 {name=xdivide VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 880 0 0 {name=l49 lab=RST}
-C {lab_pin.sym} 510 900 0 0 {name=l50 lab=clk_n}
-C {lab_pin.sym} 510 920 0 0 {name=l51 lab=RUN}
-C {lab_pin.sym} 690 880 0 1 {name=l52 lab=CLK_OUT}
-C {lab_pin.sym} 690 900 0 1 {name=l53 lab=clk_n}
-T {divide by two
-Clocked by RST rather than CMP because RST has a guaranteed minimum width and kit-cell edges.
-drive for the CLK_OUT load} 540 960 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/dlxtn_1.sym} 1200 900 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1110 890 0 0 {name=l54 lab=EN}
-C {lab_pin.sym} 1110 910 0 0 {name=l55 lab=CLK_OUT}
-C {lab_pin.sym} 1290 890 0 1 {name=l56 lab=run_latch}
-T {enable gating
-EN passes only while CLK_OUT is low, so the last CLK_OUT pulse is never cut short.
-minimum latch, light load} 1140 960 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/buf_2.sym} 1800 900 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 900 0 0 {name=l57 lab=run_latch}
-C {lab_pin.sym} 1840 900 0 1 {name=l58 lab=RUN}
-T {drives RUN to every block} 1740 960 0 0 0.2 0.2 {layer=4}
-C {sky130_stdcells/inv_2.sym} 0 1200 0 0 {name=xrunb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 1200 0 0 {name=l59 lab=run_latch}
-C {lab_pin.sym} 40 1200 0 1 {name=l60 lab=RUN_B}
-T {drives RUN_B to every block} -60 1260 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 600 1200 0 0 {name=Cwire_cmp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1170 0 1 {name=l61 lab=CMP}
-C {lab_pin.sym} 600 1230 0 1 {name=l62 lab=VSS}
-T {wire-load estimates
-wire-load estimate, CMP from the comparator} 540 1260 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 1200 1200 0 0 {name=Cwire_rst m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l63 lab=RST}
-C {lab_pin.sym} 1200 1230 0 1 {name=l64 lab=VSS}
-T {wire-load estimate, RST to the ramp switch} 1140 1260 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 1800 1200 0 0 {name=Cwire_run m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1170 0 1 {name=l65 lab=RUN}
-C {lab_pin.sym} 1800 1230 0 1 {name=l66 lab=VSS}
-T {wire-load estimate, RUN across the macro} 1740 1260 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 0 1500 0 0 {name=Cwire_runb m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1470 0 1 {name=l67 lab=RUN_B}
-C {lab_pin.sym} 0 1530 0 1 {name=l68 lab=VSS}
-T {wire-load estimate, RUN_B across the macro} -60 1560 0 0 0.2 0.2 {layer=4}
+C {iopin.sym} 0 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 700 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 0 490 0 1 {name=p3 lab=EN}
+C {iopin.sym} 0 100 0 1 {name=p4 lab=CMP}
+C {iopin.sym} 0 -270 0 1 {name=p5 lab=PBIAS}
+C {iopin.sym} 0 -230 0 1 {name=p6 lab=PCAS}
+C {iopin.sym} 2600 -200 0 0 {name=p7 lab=RST}
+C {iopin.sym} 2600 420 0 0 {name=p8 lab=RUN}
+C {iopin.sym} 2600 580 0 0 {name=p9 lab=RUN_B}
+C {iopin.sym} 2600 -60 0 0 {name=p10 lab=CLK_OUT}
+T {bt_clock_logic  reset pulse, divider and enable latch} 0 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=Mext1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=Mextc1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 220 -370 220 -420 {}
+N 220 -340 330 -340 {}
+N 330 -340 330 -420 {}
+N 180 -340 180 -270 {}
+N 220 -310 220 -190 {}
+C {lab_wire.sym} 220 -290 0 0 {name=l7 lab=ext1}
+N 180 -160 180 -230 {}
+N 220 -160 330 -160 {}
+C {lab_pin.sym} 330 -160 0 1 {name=l10 lab=VDD}
+N 220 -130 220 -60 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -340 0 0 {name=Mext2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -160 0 0 {name=Mextc2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 440 -370 440 -420 {}
+N 440 -340 550 -340 {}
+N 550 -340 550 -420 {}
+N 400 -340 400 -270 {}
+N 440 -310 440 -190 {}
+C {lab_wire.sym} 440 -290 0 0 {name=l19 lab=ext2}
+N 400 -160 400 -230 {}
+N 440 -160 550 -160 {}
+C {lab_pin.sym} 550 -160 0 1 {name=l22 lab=VDD}
+N 440 -130 440 -60 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -340 0 0 {name=Mext3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -160 0 0 {name=Mextc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 660 -370 660 -420 {}
+N 660 -340 770 -340 {}
+N 770 -340 770 -420 {}
+N 620 -340 620 -270 {}
+N 660 -310 660 -190 {}
+C {lab_wire.sym} 660 -290 0 0 {name=l31 lab=ext3}
+N 620 -160 620 -230 {}
+N 660 -160 770 -160 {}
+C {lab_pin.sym} 770 -160 0 1 {name=l34 lab=VDD}
+N 660 -130 660 -60 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -340 0 0 {name=Mext4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -160 0 0 {name=Mextc4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 880 -370 880 -420 {}
+N 880 -340 990 -340 {}
+N 990 -340 990 -420 {}
+N 840 -340 840 -270 {}
+N 880 -310 880 -190 {}
+C {lab_wire.sym} 880 -290 0 0 {name=l43 lab=ext4}
+N 840 -160 840 -230 {}
+N 880 -160 990 -160 {}
+C {lab_pin.sym} 990 -160 0 1 {name=l46 lab=VDD}
+N 880 -130 880 -60 {}
+N 0 -420 990 -420 {}
+N 0 -270 840 -270 {}
+N 0 -230 840 -230 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 20 0 0 {name=Chold model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 20 0 0 {name=Mdump W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 20 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_stdcells/inv_1.sym} 1700 -60 0 0 {name=xholdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 220 -60 1660 -60 {}
+C {lab_wire.sym} 1000 -60 0 0 {name=l56 lab=hold}
+N 1080 -10 1080 -60 {}
+N 1080 50 1080 200 {}
+N 1080 20 1190 20 {}
+N 1190 20 1190 200 {}
+N 1340 -10 1340 -60 {}
+N 1340 50 1340 200 {}
+N 1340 20 1460 20 {}
+N 1460 20 1460 200 {}
+N 1540 -60 1540 -10 {}
+N 1540 50 1540 200 {}
+N 1300 20 1260 20 {}
+C {lab_pin.sym} 1260 20 0 0 {name=l68 lab=RUN_B}
+N 0 100 1000 100 {}
+N 1000 100 1000 20 {}
+N 1000 20 1040 20 {}
+C {sky130_stdcells/or3_4.sym} 1960 -60 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 100 100 100 120 {}
+N 100 180 100 200 {}
+C {lab_pin.sym} 0 200 0 0 {name=l75 lab=VSS}
+N 0 200 1540 200 {}
+C {sky130_stdcells/dfrbp_2.sym} 2320 -40 0 0 {name=xdivide VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 1740 -60 1900 -60 {}
+C {lab_wire.sym} 1800 -60 0 0 {name=l79 lab=holdn}
+N 1900 -100 1860 -100 {}
+C {lab_pin.sym} 1860 -100 0 0 {name=l81 lab=CMP}
+N 1900 -20 1860 -20 {}
+C {lab_pin.sym} 1860 -20 0 0 {name=l83 lab=RUN_B}
+C {sky130_stdcells/dlxtn_1.sym} 300 500 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 2020 -60 2230 -60 {}
+C {sky130_stdcells/buf_2.sym} 700 420 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 2060 -60 2060 10 {}
+N 2060 70 2060 120 {}
+C {lab_pin.sym} 2060 120 0 0 {name=l89 lab=VSS}
+N 2110 -60 2110 -200 {}
+N 2110 -200 2600 -200 {}
+N 2410 -40 2450 -40 {}
+N 2450 -40 2450 40 {}
+N 2450 40 2150 40 {}
+N 2150 40 2150 -40 {}
+N 2150 -40 2230 -40 {}
+C {lab_wire.sym} 2330 40 0 0 {name=l97 lab=clk_n}
+C {lab_pin.sym} 2230 -20 0 0 {name=l98 lab=RUN}
+N 2410 -60 2600 -60 {}
+C {sky130_stdcells/inv_2.sym} 700 580 0 0 {name=xrunb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {capa.sym} 100 150 0 0 {name=Cwire_cmp m=1 value=5f footprint=1206 device="wire load"}
+C {capa.sym} 2060 40 0 0 {name=Cwire_rst m=1 value=10f footprint=1206 device="wire load"}
+N 0 490 210 490 {}
+N 210 510 190 510 {}
+N 190 510 190 560 {}
+C {lab_pin.sym} 190 560 0 0 {name=l106 lab=CLK_OUT}
+N 390 490 560 490 {}
+N 560 490 560 420 {}
+N 560 420 660 420 {}
+N 560 490 560 580 {}
+N 560 580 660 580 {}
+C {lab_wire.sym} 500 490 0 0 {name=l112 lab=run_latch}
+N 740 420 2600 420 {}
+N 740 580 2600 580 {}
+C {capa.sym} 1000 470 0 0 {name=Cwire_run m=1 value=30f footprint=1206 device="wire load"}
+N 1000 420 1000 440 {}
+C {lab_pin.sym} 1000 500 0 0 {name=l117 lab=VSS}
+C {capa.sym} 1200 630 0 0 {name=Cwire_runb m=1 value=30f footprint=1206 device="wire load"}
+N 1200 580 1200 600 {}
+N 0 700 1200 700 {}
+N 1200 700 1200 660 {}
+T {reset extension, four bias units of I/4 with LV cascodes
+HOLD is charged by bias units after CMP falls, so the extension scales with I like the ramp} 200 -600 0 0 0.2 0.2 {layer=4}
+T {sets the extension with the
+four units, MIM like the ramp
+capacitor, most of the HOLD load} 1580 70 0 0 0.2 0.2 {layer=4}
+T {empties HOLD within the
+0.8 ns CMP pulse at ff, 85 C} 820 130 0 0 0.2 0.2 {layer=4}
+T {keeps HOLD low while disabled} 1240 230 0 0 0.2 0.2 {layer=4}
+T {single load
+on HOLD} 1640 -130 0 0 0.2 0.2 {layer=4}
+T {reset driver, the only kit cell
+between CMP and RST, drives
+the ramp switch} 1880 -200 0 0 0.2 0.2 {layer=4}
+T {divide by two, clocked by RST rather than CMP
+because RST has a guaranteed minimum width
+and kit-cell edges, drive for the CLK_OUT load} 2240 70 0 0 0.2 0.2 {layer=4}
+T {enable gating, minimum latch, light load
+EN passes only while CLK_OUT is low, so the
+last CLK_OUT pulse is never cut short} 200 360 0 0 0.2 0.2 {layer=4}
+T {drives RUN to every block} 780 360 0 0 0.2 0.2 {layer=4}
+T {drives RUN_B to every block} 780 620 0 0 0.2 0.2 {layer=4}
+T {wire load, CMP from the comparator} 40 230 0 0 0.2 0.2 {layer=4}
+T {wire load, RST
+to the ramp switch} 2080 140 0 0 0.2 0.2 {layer=4}
+T {wire load, RUN across the macro} 1080 480 0 0 0.2 0.2 {layer=4}
+T {wire load, RUN_B across the macro} 1280 640 0 0 0.2 0.2 {layer=4}

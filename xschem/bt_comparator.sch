@@ -4,180 +4,223 @@ K {}
 V {}
 S {}
 E {}
-T {bt_comparator.sch  two-stage continuous-time comparator} -600 -300 0 0 0.5 0.5 {}
-T {Imported from its SPICE draft by tools/spice_to_xschem.py} -600 -250 0 0 0.3 0.3 {}
-C {iopin.sym} -500 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 30 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -500 60 0 0 {name=p3 lab=INP}
-C {iopin.sym} -500 90 0 0 {name=p4 lab=INM}
-C {iopin.sym} -500 120 0 0 {name=p5 lab=PBIAS}
-C {iopin.sym} -500 180 0 0 {name=p7 lab=RUN}
-C {iopin.sym} -500 210 0 0 {name=p8 lab=RUN_B}
-C {iopin.sym} -500 240 0 0 {name=p9 lab=OUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mtail1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail current, nine bias units (2.25 I), no cascode:
-the tail current follows the trim code anyway, and a
-cascode left under 50 mV at ss, 0 C, 1.62 V; one bias unit, I/4} -60 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mtail2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
-T {one bias unit, I/4} 1140 60 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mtail3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PBIAS}
-C {lab_pin.sym} 20 270 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDD}
-T {one bias unit, I/4} -60 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mtail4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=PBIAS}
-C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VDD}
-T {one bias unit, I/4} 1140 360 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=Mtail5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l33 lab=tail}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=PBIAS}
-C {lab_pin.sym} 20 570 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
-T {one bias unit, I/4} -60 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mtail6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=PBIAS}
-C {lab_pin.sym} 1220 570 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=VDD}
-T {one bias unit, I/4} 1140 660 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mtail7 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} -20 900 0 0 {name=l50 lab=PBIAS}
-C {lab_pin.sym} 20 870 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 900 0 1 {name=l52 lab=VDD}
-T {one bias unit, I/4} -60 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mtail8 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=PBIAS}
-C {lab_pin.sym} 1220 870 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 1220 900 0 1 {name=l60 lab=VDD}
-T {one bias unit, I/4} 1140 960 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mtail9 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=PBIAS}
-C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=VDD}
-T {one bias unit, I/4} -60 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l73 lab=da}
-C {lab_pin.sym} 1180 1200 0 0 {name=l74 lab=INP}
-C {lab_pin.sym} 1220 1170 0 1 {name=l75 lab=tail}
-C {lab_pin.sym} 1220 1200 0 1 {name=l76 lab=tail}
-T {input pair
-lvt for tail headroom at ss, 0 C, 1.62 V; gate kept at 2 um^2
-because a larger gate on RAMP changes its charge with temperature} 1140 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=Minm W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l77 lab=db}
-C {lab_pin.sym} 1780 1200 0 0 {name=l78 lab=INM}
-C {lab_pin.sym} 1820 1170 0 1 {name=l79 lab=tail}
-C {lab_pin.sym} 1820 1200 0 1 {name=l80 lab=tail}
-T {matches the RAMP side} 1740 1260 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Mloada W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l81 lab=da}
-C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=da}
-C {lab_pin.sym} 20 1530 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 20 1500 0 1 {name=l84 lab=VSS}
-T {diode loads
-lvt keeps the pair saturated at ff, 85 C;
-1 um fingers, the unit of every NMOS copy} -60 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=Mloadb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 1 {name=l85 lab=db}
-C {lab_pin.sym} 580 1500 0 0 {name=l86 lab=db}
-C {lab_pin.sym} 620 1530 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 620 1500 0 1 {name=l88 lab=VSS}
-T {matches side A} 540 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mcopya W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l89 lab=pgate}
-C {lab_pin.sym} 1180 1500 0 0 {name=l90 lab=da}
-C {lab_pin.sym} 1220 1530 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=VSS}
+C {iopin.sym} 0 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 400 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 0 -60 0 1 {name=p3 lab=INP}
+C {iopin.sym} 0 -180 0 1 {name=p4 lab=INM}
+C {iopin.sym} 0 -270 0 1 {name=p5 lab=PBIAS}
+C {iopin.sym} 0 300 0 1 {name=p6 lab=RUN}
+C {iopin.sym} 0 340 0 1 {name=p7 lab=RUN_B}
+C {iopin.sym} 2580 60 0 0 {name=p8 lab=OUT}
+T {bt_comparator  two-stage continuous-time comparator} 0 -620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -340 0 0 {name=Mtail1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -340 0 0 {name=Mtail2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -340 0 0 {name=Mtail3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -340 0 0 {name=Mtail4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -340 0 0 {name=Mtail5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -340 0 0 {name=Mtail6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -340 0 0 {name=Mtail7 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -340 0 0 {name=Mtail8 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -340 0 0 {name=Mtail9 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 120 -370 120 -420 {}
+N 120 -340 230 -340 {}
+N 230 -340 230 -420 {}
+N 80 -340 80 -270 {}
+N 120 -310 120 -230 {}
+N 300 -370 300 -420 {}
+N 300 -340 410 -340 {}
+N 410 -340 410 -420 {}
+N 260 -340 260 -270 {}
+N 300 -310 300 -230 {}
+N 480 -370 480 -420 {}
+N 480 -340 590 -340 {}
+N 590 -340 590 -420 {}
+N 440 -340 440 -270 {}
+N 480 -310 480 -230 {}
+N 660 -370 660 -420 {}
+N 660 -340 770 -340 {}
+N 770 -340 770 -420 {}
+N 620 -340 620 -270 {}
+N 660 -310 660 -230 {}
+N 840 -370 840 -420 {}
+N 840 -340 950 -340 {}
+N 950 -340 950 -420 {}
+N 800 -340 800 -270 {}
+N 840 -310 840 -230 {}
+N 1020 -370 1020 -420 {}
+N 1020 -340 1130 -340 {}
+N 1130 -340 1130 -420 {}
+N 980 -340 980 -270 {}
+N 1020 -310 1020 -230 {}
+N 1200 -370 1200 -420 {}
+N 1200 -340 1310 -340 {}
+N 1310 -340 1310 -420 {}
+N 1160 -340 1160 -270 {}
+N 1200 -310 1200 -230 {}
+N 1380 -370 1380 -420 {}
+N 1380 -340 1490 -340 {}
+N 1490 -340 1490 -420 {}
+N 1340 -340 1340 -270 {}
+N 1380 -310 1380 -230 {}
+N 1560 -370 1560 -420 {}
+N 1560 -340 1670 -340 {}
+N 1670 -340 1670 -420 {}
+N 1520 -340 1520 -270 {}
+N 1560 -310 1560 -230 {}
+N 0 -420 1670 -420 {}
+N 0 -270 1520 -270 {}
+N 120 -230 1560 -230 {}
+C {lab_wire.sym} 700 -230 0 0 {name=l57 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=Minp W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -60 0 1 {name=Minm W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 320 -90 320 -130 {}
+N 320 -130 540 -130 {}
+N 540 -130 540 -90 {}
+N 320 -60 430 -60 {}
+N 540 -60 430 -60 {}
+N 430 -60 430 -130 {}
+N 430 -130 430 -230 {}
+N 0 -60 280 -60 {}
+N 0 -180 620 -180 {}
+N 620 -180 620 -60 {}
+N 620 -60 580 -60 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 100 0 1 {name=Mloada W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 100 0 0 {name=Mloadb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 320 -30 320 70 {}
+N 540 -30 540 70 {}
+N 320 40 380 40 {}
+N 380 40 380 100 {}
+N 380 100 360 100 {}
+C {lab_pin.sym} 380 40 0 1 {name=l78 lab=da}
+N 540 40 480 40 {}
+N 480 40 480 100 {}
+N 480 100 500 100 {}
+C {lab_pin.sym} 480 40 0 0 {name=l82 lab=db}
+N 320 130 320 400 {}
+N 320 100 220 100 {}
+N 220 100 220 400 {}
+N 540 130 540 400 {}
+N 540 100 640 100 {}
+N 640 100 640 400 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 160 0 0 {name=Mcopya W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -60 0 1 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -60 0 0 {name=Msource W=2 L=1 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=Mcopyb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 860 -90 860 -160 {}
+N 860 -60 750 -60 {}
+N 750 -60 750 -160 {}
+N 860 -30 860 130 {}
+N 860 190 860 400 {}
+N 860 160 960 160 {}
+N 960 160 960 400 {}
+N 820 160 780 160 {}
+C {lab_pin.sym} 780 160 0 0 {name=l101 lab=da}
+N 1120 -90 1120 -160 {}
+N 1120 -60 1230 -60 {}
+N 1230 -60 1230 -160 {}
+N 1120 -30 1120 130 {}
+N 1120 190 1120 400 {}
+N 1120 160 1220 160 {}
+N 1220 160 1220 400 {}
+N 1080 160 1040 160 {}
+C {lab_pin.sym} 1040 160 0 0 {name=l110 lab=db}
+N 900 -60 1080 -60 {}
+N 860 0 980 0 {}
+N 980 0 980 -60 {}
+C {lab_wire.sym} 860 80 0 0 {name=l114 lab=pgate}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -60 0 0 {name=Mdetect W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1360 -90 1360 -160 {}
+N 1360 -60 1450 -60 {}
+N 1450 -60 1450 -160 {}
+N 1320 -60 1280 -60 {}
+C {lab_pin.sym} 1280 -60 0 0 {name=l120 lab=RUN}
+N 1120 60 1540 60 {}
+N 1540 60 1540 -60 {}
+N 1360 -30 1360 60 {}
+C {lab_wire.sym} 1200 60 0 0 {name=l124 lab=outn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 160 0 0 {name=Mdetload W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -60 0 0 {name=Mbufp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+N 1580 -90 1580 -160 {}
+N 1580 -60 1690 -60 {}
+N 1690 -60 1690 -160 {}
+N 1580 -30 1580 130 {}
+N 1580 190 1580 400 {}
+N 1580 160 1680 160 {}
+N 1680 160 1680 400 {}
+N 1540 160 1500 160 {}
+C {lab_pin.sym} 1500 160 0 0 {name=l135 lab=da}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=Mbufn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1580 60 1880 60 {}
+N 1880 60 1880 130 {}
+N 1880 190 1880 400 {}
+N 1880 160 2000 160 {}
+N 2000 160 2000 400 {}
+N 1840 160 1800 160 {}
+C {lab_pin.sym} 1800 160 0 0 {name=l143 lab=RUN_B}
+C {lab_wire.sym} 1700 60 0 0 {name=l144 lab=det}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2340 -60 0 0 {name=Minvp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 160 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2080 -60 2060 -60 {}
+N 2060 -60 2060 160 {}
+N 2060 160 2080 160 {}
+N 1880 60 2060 60 {}
+N 2120 -90 2120 -160 {}
+N 2120 -60 2230 -60 {}
+N 2230 -60 2230 -160 {}
+N 2120 -30 2120 130 {}
+N 2120 190 2120 400 {}
+N 2120 160 2240 160 {}
+N 2240 160 2240 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -60 0 0 {name=Mclamp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 160 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2320 -60 2300 -60 {}
+N 2300 -60 2300 160 {}
+N 2300 160 2320 160 {}
+N 2120 60 2300 60 {}
+N 2360 -90 2360 -160 {}
+N 2360 -60 2470 -60 {}
+N 2470 -60 2470 -160 {}
+N 2360 -30 2360 130 {}
+N 2360 190 2360 400 {}
+N 2360 160 2480 160 {}
+N 2480 160 2480 400 {}
+C {lab_wire.sym} 2220 60 0 0 {name=l171 lab=detb}
+N 2360 60 2580 60 {}
+C {lab_pin.sym} 700 -160 0 0 {name=l173 lab=VDD}
+N 700 -160 2470 -160 {}
+N 0 400 2480 400 {}
+T {tail current, nine bias units of I/4 (2.25 I), no cascode
+the tail current follows the trim code anyway, and a cascode
+was left under 50 mV at ss, 0 C, 1.62 V} 100 -560 0 0 0.2 0.2 {layer=4}
+T {input pair, lvt for tail
+headroom at ss, 0 C, 1.62 V
+gate kept at 2 um^2, because a
+larger gate on RAMP changes
+its charge with temperature
+Minm matches the RAMP side} 20 -30 0 0 0.2 0.2 {layer=4}
+T {diode loads, lvt keeps the
+pair saturated at ff, 85 C
+1 um fingers, the unit of
+every NMOS copy} 20 130 0 0 0.2 0.2 {layer=4}
 T {second stage
-one finger: half of side A into the PMOS mirror,
-the branch that stays on below the threshold} 1140 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=pgate}
-C {lab_pin.sym} 1780 1500 0 0 {name=l94 lab=pgate}
-C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 1820 1500 0 1 {name=l96 lab=VDD}
-T {PMOS mirror, 1 um fingers at L=1} 1740 1560 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Msource W=2 L=1 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=outn}
-C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=pgate}
-C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDD}
-T {two fingers: side A current onto OUTN} -60 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1800 0 0 {name=Mcopyb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 1 {name=l101 lab=outn}
-C {lab_pin.sym} 580 1800 0 0 {name=l102 lab=db}
-C {lab_pin.sym} 620 1830 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 620 1800 0 1 {name=l104 lab=VSS}
-T {two fingers: side B current off OUTN} 540 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mdetect W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 1 {name=l105 lab=det}
-C {lab_pin.sym} 1180 1800 0 0 {name=l106 lab=outn}
-C {lab_pin.sym} 1220 1770 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1220 1800 0 1 {name=l108 lab=VDD}
+Mcopya, one finger, sends half of side A into
+the PMOS mirror, the branch that stays on
+below the threshold
+Mmirror, 1 um fingers at L=1
+Msource and Mcopyb, two fingers each, put side A
+current onto OUTN and take side B current off it} 700 430 0 0 0.2 0.2 {layer=4}
+T {power-down clamps, minimum size,
+static hold only
+OUTN is held high and DET low while
+disabled, so OUT is a defined low
+with every bias unit off} 1060 430 0 0 0.2 0.2 {layer=4}
 T {threshold replica
-OUTN is sensed against a source-gate voltage like the
-mirror's, so the copies see the same drain voltages at the
-trip point at any VDD; small for a light load on OUTN} 1140 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1800 0 0 {name=Mdetload W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=l109 lab=det}
-C {lab_pin.sym} 1780 1800 0 0 {name=l110 lab=da}
-C {lab_pin.sym} 1820 1830 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1820 1800 0 1 {name=l112 lab=VSS}
-T {one finger of side A, the replica's current} 1740 1860 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2100 0 0 {name=Mbufp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l113 lab=detb}
-C {lab_pin.sym} -20 2100 0 0 {name=l114 lab=det}
-C {lab_pin.sym} 20 2070 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 20 2100 0 1 {name=l116 lab=VDD}
-T {restoring inverter, light load on DET;
-hvt PMOS for low leakage while disabled} -60 2160 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=Mbufn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 1 {name=l117 lab=detb}
-C {lab_pin.sym} 580 2100 0 0 {name=l118 lab=det}
-C {lab_pin.sym} 620 2130 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 620 2100 0 1 {name=l120 lab=VSS}
-T {light load on DET} 540 2160 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 2100 0 0 {name=Minvp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1220 2130 0 1 {name=l121 lab=OUT}
-C {lab_pin.sym} 1180 2100 0 0 {name=l122 lab=detb}
-C {lab_pin.sym} 1220 2070 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 1220 2100 0 1 {name=l124 lab=VDD}
-T {output inverter
-drives an inv_1 and an or3_4 input;
-hvt PMOS, as in the kit cells, for low leakage} 1140 2160 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2070 0 1 {name=l125 lab=OUT}
-C {lab_pin.sym} 1780 2100 0 0 {name=l126 lab=detb}
-C {lab_pin.sym} 1820 2130 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1820 2100 0 1 {name=l128 lab=VSS}
-T {minimum size} 1740 2160 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mclamp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 1 {name=l129 lab=outn}
-C {lab_pin.sym} -20 2400 0 0 {name=l130 lab=RUN}
-C {lab_pin.sym} 20 2370 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 20 2400 0 1 {name=l132 lab=VDD}
-T {power-down clamps
-OUTN is held high and DET low while disabled,
-so OUT is a defined low with every bias unit off.
-minimum size, static hold only} -60 2460 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2370 0 1 {name=l133 lab=det}
-C {lab_pin.sym} 580 2400 0 0 {name=l134 lab=RUN_B}
-C {lab_pin.sym} 620 2430 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 620 2400 0 1 {name=l136 lab=VSS}
-T {minimum size, static hold only} 540 2460 0 0 0.2 0.2 {layer=4}
+OUTN is sensed against a source-gate voltage
+like the mirror's, so the copies see the same
+drain voltages at the trip point at any VDD
+small, for a light load on OUTN
+Mdetload is one finger of side A, the replica's current} 1440 430 0 0 0.2 0.2 {layer=4}
+T {restoring inverter, light load on DET
+output inverter, drives an inv_1 and an or3_4 input
+minimum size, hvt PMOS as in the kit cells
+for low leakage while disabled} 2040 430 0 0 0.2 0.2 {layer=4}

@@ -35,8 +35,9 @@ phase of the fall alone does not explain it.
 4. Fix
 ------
 
-Each judged wake now plans its own fall, in the same transient. From 1.2 us
-after enable rises, the next CLK_OUT rise sets a latch in the deck (two
+Each judged wake now plans its own fall, in the same transient. From 0.8 us
+after enable rises (1.2 us before the record lengths were cut, design note
+"Transient step and solver", section 7), the next CLK_OUT rise sets a latch in the deck (two
 B-source latches, so that an arming step that falls inside a high pulse
 waits for the next rise), and the latch's edge, delayed by 0.1, 0.3, 0.5,
 0.7 or 0.9 of the period through an ideal transmission line, ends enable.

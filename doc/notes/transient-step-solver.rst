@@ -69,7 +69,9 @@ The extracted core moved by the same amounts (+0.012% at 0.25 ns, +0.023%
 at 1 ns). Alone on the machine, a 3.2 us transient with KLU and 1 ns took
 17.7 s on the schematic and 48.1 s on the extracted core. KLU gave the same
 figures as the default solver to every printed digit in the array, headroom,
-loop, tcblock and powerdown benches at tt on the extracted core.
+loop, tcblock and powerdown benches at tt on the extracted core. A later
+trial with the present decks did not (design note "False steps in the DC
+sweeps", section 6), so those benches keep the default solver.
 
 The 1 ns ceiling adds +0.03% to every frequency, the same at the trim point
 and at the drift points, against a limit of 0.5% after trim and 2% of drift.
@@ -153,3 +155,367 @@ cut further without measuring fewer than five settled periods, and no other
 bench's record was cut, since each holds what its row needs. Two attempts
 are recorded here, not three. The whole run stays over 30 minutes, and
 whole_run_time stays pending with its latest figure.
+
+7. The whole run within 30 minutes: third attempt
+-------------------------------------------------
+
+``make core-minutes`` (``tools/core_minutes.py``) reads the build folder of
+a whole run and prints the core-minutes of each bench and planted fault:
+the span of each run folder's files, one core each, two for the flow bench,
+and the logic bench's three fits side by side. It printed the table below
+on the build folder of the clean-clone CI run of 2026-12-25 started 07:56
+UTC on commit 77e4607, the last run before this attempt. That build folder
+is no longer on this machine, so only the core-minutes and three of the run
+counts were kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Core-minutes
+   * - trim
+     - 33
+     - 83.7
+   * - fault enable_bypasses_latch (enoff)
+     - 14
+     - 82.8
+   * - enoff
+     -
+     - 58.2
+   * - array
+     - 33
+     - 44.4
+   * - drift
+     -
+     - 36.9
+   * - wakeup
+     -
+     - 32.3
+   * - startup
+     -
+     - 30.0
+   * - osc
+     -
+     - 29.7
+   * - fault ramp_mirror_unit (model)
+     -
+     - 20.6
+   * - model
+     -
+     - 17.1
+   * - fault logic_window_255 (logic)
+     -
+     - 11.0
+   * - logic
+     -
+     - 7.7
+   * - flow
+     -
+     - 5.1
+   * - loop
+     -
+     - 4.0
+   * - headroom
+     -
+     - 2.2
+   * - supply, noise, powerdown, reset
+     -
+     - 1.5
+   * - all
+     -
+     - 467.1
+
+The spec rows took 45.5 minutes of wall time and the planted faults 44.8.
+Every ff_hot run of array took 188 to 286 s, against 9 to 17 s at tt and
+ss_cold. The faults ran last, and the enoff reruns of
+enable_bypasses_latch ended the run.
+
+The changes below were each measured at one corner and point against the
+deck before them, on the extracted core. No frequency moved by more than
+0.02% and no other figure by more than 2% of its row's margin.
+
+7.1 The fault on a block bench
+''''''''''''''''''''''''''''''
+
+enable_bypasses_latch is now judged on the clock_logic bench (design note
+"Clock logic bench"), one transient of 3.23 us of bt_clock_logic alone, 8 to
+16 s a point against 367 to 377 s for the two enoff transients that the
+fault reran before. Its new row clock_logic_last_pulse is met at every
+corner and point (99.999 to 100.000%) and falls to 20.49 to 20.62% under
+the fault. enoff keeps last_pulse and pulses_after_disable and no longer
+runs under a fault.
+
+7.2 Records as long as their rows need
+''''''''''''''''''''''''''''''''''''''
+
+osc runs codes 0 and 127 only (clock_duty names those two) for 2.4 us in
+place of codes 0, 64 and 127 for 3.2 us. wakeup records 3.6 us in place of
+5.2 us, and its post script fails when fewer than four periods follow the
+wake. startup records 12.5 us in place of 15 us, with the same check after
+the clock settles. enoff measures the period in its conditioning wake, held
+open for it, so its first transient is 2.3 us in place of 3.9 us, and its
+second uses a hold of 1 us and a settle of 0.8 us in place of 1.2 us. At
+ss_cold, 0 C, 1.62 V each latch still arms after the second CLK_OUT rise of
+its wake, so the judged pulse is the third or a later one. The figures
+below are from ``signoff sim`` runs of each deck before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Point
+     - Before
+     - After
+     - Margin
+   * - clock_duty (45 to 55%), codes 0 / 127
+     - tt, 0 C, 1.62 V
+     - 50.006 / 50.017%
+     - 50.006 / 50.018%
+     - 4.983
+   * - wakeup (at most 2 us), codes 0 / 127
+     - tt, 0 C, 1.62 V
+     - 1.0731 / 0.7477 us
+     - same
+     - 0.9269
+   * - wakeup, codes 0 / 127
+     - ss_cold, 0 C, 1.62 V
+     - 1.3526 / 0.9421 us
+     - same
+     - 0.6474
+   * - startup and startup_clock (at most 2 us)
+     - tt, 0 C, 1.62 V
+     - 0.3837 us
+     - same
+     - 1.6163
+   * - startup and startup_clock
+     - ss_cold, 85 C, 1.98 V
+     - 0.5612 us
+     - same
+     - 1.4388
+   * - last_pulse (at least 95%)
+     - tt, 0 C, 1.62 V
+     - 99.999%
+     - 99.998%
+     - 4.999
+   * - last_pulse
+     - ss_cold, 0 C, 1.62 V
+     - 99.999%
+     - same
+     - 4.999
+   * - last_pulse
+     - ff_hot, 0 C, 1.98 V
+     - 99.998%
+     - same
+     - 4.998
+   * - pulses_after_disable (at most 0)
+     - the four points above
+     - 0
+     - 0
+     - 0
+
+The osc frequencies, which no row judges, moved by -0.0032% at most (code
+127 at tt, 0 C, 1.62 V, 6.062553 to 6.062362 MHz). The time points of each
+run fell by 50% (osc), 31% (wakeup), 21 to 25% (startup) and 19 to 27%
+(enoff).
+
+7.3 Codes stepped with alter, one session a run
+'''''''''''''''''''''''''''''''''''''''''''''''
+
+The trim, drift and model commands start ngspice once for each run in its
+interactive mode (``python/bugle_tick/ngspice.py``) and step the code with
+``alter`` on the code source, the search itself being
+``bugle_tick.trim.trim``. osc and wakeup step the code with ``alter vcode``
+in their control blocks; headroom, loop and tcblock alter the seven pin
+sources, since the code source's behavioural sources moved their ff_hot
+figures in the sixth digit. A transient after an alter starts from a new
+operating point at the new code: in osc and wakeup the second code's
+waveform equals, at every shared time point, that of a run with alterparam
+and reset. The saving is small (a reset costs under a second against 40 to
+190 s for a transient); the figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, point
+     - Figure
+     - Before
+     - After
+   * - drift, tt, 85 C, 1.62 V
+     - code, frequency, drift
+     - 71, 3.922386 MHz, -1.7782%
+     - 71, 3.922383 MHz, -1.7782%
+   * - trim (``make clock``), tt, 27 C, 1.8 V
+     - code, error
+     - 71, -0.1651%
+     - 71, -0.1652%
+   * - model, tt
+     - model_agreement, model_trim_search
+     - -0.0736%, -0.0878%
+     - -0.0734%, -0.0878%
+   * - headroom, loop, tcblock
+     - every printed figure, 27 runs
+     - 
+     - same to the printed digit
+
+The first version of the session hung in its own test of a missing deck.
+After an error, ngspice prints its prompt in front of the next output line,
+so the echoed end marker read "ngspice 1 -> @@bugle_tick_done_1" and was
+never matched. The session now strips the prompt before it compares a line
+with the marker and before it looks for error lines, and its tests cover
+a failed source, an unknown command and ngspice ending in the middle.
+
+The logic bench now fits its three corners side by side, three ngspice
+sessions of one thread each, and took 4 min 15 s in place of 7.7 min.
+
+7.4 KLU in the DC and AC decks, and array at ff_hot
+'''''''''''''''''''''''''''''''''''''''''''''''''''
+
+No DC or AC deck kept every printed figure under KLU (design note "False
+steps in the DC sweeps", section 6), so none uses it. array at ff_hot stays
+as it was: its sweep needs about 63,000 Newton iterations and 17 gmin
+steppings because the OTA's tail current, mirrored back from the core
+current, leaves the working point poorly set at 85 C and 1.98 V, and no
+start, sweep order or solver kept min_step_lsb to its printed digit.
+
+7.5 The run after
+'''''''''''''''''
+
+``make core-minutes`` printed the table below on the build folder of the
+clean-clone CI run of 2026-12-25 started 13:09 UTC on commit ef6fa46. That
+CI took 86 minutes in all: about 4 minutes for the netlists, the layout and
+bt_core, 66.3 minutes for the spec rows of bugle_tick, 15.6 minutes for its
+three planted faults and about a minute for the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Core-minutes
+     - Longest run, min
+   * - trim
+     - 33
+     - 144.2
+     - 5.8
+   * - enoff
+     - 12
+     - 94.3
+     - 13.3
+   * - drift
+     - 12
+     - 63.2
+     - 6.1
+   * - array
+     - 33
+     - 58.2
+     - 6.0
+   * - startup
+     - 12
+     - 35.8
+     - 4.8
+   * - wakeup
+     - 12
+     - 33.6
+     - 3.7
+   * - model
+     - 3
+     - 32.8
+     - 11.4
+   * - osc
+     - 12
+     - 28.5
+     - 3.1
+   * - fault ramp_mirror_unit
+     - 5
+     - 22.6
+     - 8.7
+   * - logic
+     - 1
+     - 16.5
+     - 16.5
+   * - fault logic_window_255
+     - 2
+     - 12.1
+     - 12.1
+   * - flow
+     - 1
+     - 9.5
+     - 9.5
+   * - loop
+     - 12
+     - 5.5
+     - 3.4
+   * - headroom
+     - 12
+     - 2.9
+     - 1.3
+   * - clock_logic
+     - 12
+     - 2.6
+     - 0.2
+   * - fault enable_bypasses_latch
+     - 14
+     - 2.4
+     - 0.2
+   * - supply
+     - 1
+     - 1.7
+     - 1.7
+   * - noise
+     - 3
+     - 0.4
+     - 0.2
+   * - powerdown
+     - 3
+     - 0.2
+     - 0.1
+   * - reset
+     - 1
+     - 0.0
+     - 0.0
+   * - all
+     - 196
+     - 567.0
+     -
+
+The machine ran slower than in the run before. The trim and drift benches
+simulate the same transients in both runs (the same codes, decks and
+records), and took 1.72 and 1.71 times as long (144.2 against 83.7 and 63.2
+against 36.9 core-minutes). The trim's first transient, at code 64, took
+about 80 s here against 37 to 42 s in the run before, both under a full
+load. Divided by 1.72, the 567.0 core-minutes are about 330 at the speed of
+the run before, against 467.1 there. Of the saving, about 81 core-minutes
+are the fault's enoff reruns, 13 osc, 13 wakeup, 9 startup, 8
+ramp_mirror_unit and 4 logic_window_255. enoff itself changed little (about
+55 against 58.2), and model grew a little (about 19 against 17.1). array,
+whose deck did not change, came to about 34 against 44.4, which shows how
+far the scaling by one factor can be trusted.
+
+The faults now run as signoff starts them, each with two cores, and
+ramp_mirror_unit ends the phase: its three model runs take two rounds.
+The spec rows end on array's ten ff_hot mismatch samples and the enoff
+runs, which signoff starts last.
+
+7.6 Verdict
+'''''''''''
+
+The whole run stays over both aims: 567 core-minutes and 86 minutes on
+eight cores here, about 330 core-minutes at the speed of the run before,
+against 240 core-minutes and 30 minutes. whole_run_time stays pending with
+these figures and this, the third attempt. What is left is mostly
+transients of the whole oscillator on the extracted core that the rows
+need: trim and drift take 207 of the 567 core-minutes in 45 runs of three
+or four transients each, every one long enough for the five settled periods
+that the trim measures, and no run of theirs can use another's result.
+array's ff_hot sweep is set by a working point that the OTA's tail bias
+leaves poorly determined at 85 C and 1.98 V, which a change to the circuit,
+not to the deck, would cure.
+
+Every row's worst figure and spread in the run after was compared with the
+run before (the README's results table of each run); the before run's
+values.csv is no longer on this machine, so the figures at every point were
+not compared. The largest moves were clock_duty at ff_hot, 0 C, 1.98 V
+(50.043 to 50.060%, 0.3% of its margin), model_agreement at ss_cold
+(-0.1541 to -0.1547%, 0.07% of its margin) and trim_reached (0.3665 to
+0.3659%, a frequency move of 0.0006%).

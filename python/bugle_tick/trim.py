@@ -10,7 +10,7 @@ import numpy as np
 
 from .errors import MeasurementError
 
-__all__ = ["MeasurementError", "SearchResult", "predict_code", "refit_code", "search_code"]
+__all__ = ["MeasurementError", "SearchResult", "predict_code", "refit_code", "search_code", "trim"]
 
 CODES        = 128
 LOWEST_CODE  = 0
@@ -246,3 +246,38 @@ def search_code(measure, start, target, lowest=LOWEST_CODE, highest=TOP_CODE,
         return result(below, False)
     best = min((below, above), key=lambda code: (abs(error(code)), code))
     return result(best, True)
+
+
+# ---------------------------------------------------------------------------
+# Whole trim: prediction, refit and search
+# ---------------------------------------------------------------------------
+
+def trim(currents, oscillate, probe_code, target):
+    """(predicted, start, SearchResult) of a trim to target.
+
+    oscillate(code) returns the (frequency, dead time) of one transient. The
+    probe transient and the V-to-I table predict a code; a second transient
+    there fixes the dead time and the ramp gain together, and the search
+    starts from the refitted code with both transients as known points that
+    count against its limit.
+    """
+    probe_code = _code(probe_code, "probe_code")
+    target = _positive(target, "target")
+    frequency, dead = oscillate(probe_code)
+    frequency = _positive(frequency, f"frequency at code {probe_code}")
+    predicted = predict_code(currents, probe_code, 1 / frequency, 2 * dead, 1 / target)
+    measured = {probe_code: frequency}
+
+    def measure(code):
+        if code not in measured:
+            measured[code] = oscillate(code)[0]
+        return measured[code]
+
+    start = predicted
+    if predicted != probe_code:
+        refit = refit_code(currents, (probe_code, 1 / frequency),
+                           (predicted, 1 / measure(predicted)), 1 / target)
+        if refit is not None:
+            start = refit
+    result = search_code(measure, start, target, known=list(measured.items()))
+    return predicted, start, result

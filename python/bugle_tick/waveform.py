@@ -18,6 +18,7 @@ __all__ = [
     "dead_time",
     "ramp_minimum",
     "wake_time",
+    "check_periods_after",
     "settle_time",
     "moving_average",
     "high_pulses",
@@ -282,6 +283,15 @@ def wake_time(time, clock, level, t_enable, tolerance=0.01, settled_periods=4):
     outside = np.flatnonzero(~inside)
     first = outside[-1] + 1 if len(outside) else 0
     return float(rises[first + 1] - t_enable)
+
+
+def check_periods_after(time, clock, level, instant, needed, what):
+    """Raise unless needed whole periods follow instant, so that a settled
+    period was measured after what settled and not across it."""
+    rises = crossings(time, clock, level, "rise")
+    after = int(np.count_nonzero(rises > instant + 1e-12))
+    if after < needed:
+        raise MeasurementError(f"{after} periods after {what}, need {needed}; the record is too short")
 
 
 def settle_time(time, value, t_start, tolerance):

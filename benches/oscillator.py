@@ -13,10 +13,12 @@ from bugle_tick import ngspice, trim, waveform  # noqa: E402
 
 TARGET_HZ  = 4.000e6
 SKIP       = 3                  # output cycles dropped after the enable edge
+MEASURED   = 2                  # periods averaged after SKIP
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.8
 PROBE_CODE = 64
-RECORD     = "2.6u"             # after SKIP: five periods near 4 MHz, one at code 0 at ss_cold
+FIRST_LOOK = 0.6e-6             # first pause: two rises near 4 MHz, one at 2.5 MHz
+LONGEST    = 8e-6               # stop time: SKIP + MEASURED periods below 1 MHz do not fit
 
 
 class Bench:
@@ -89,16 +91,37 @@ class Bench:
             self.state = (temp, vdd)
 
     def oscillate(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        """(frequency, dead time) at one code, over MEASURED periods after SKIP.
+
+        The transient pauses and ends once CLK_OUT has risen SKIP + MEASURED
+        + 1 times, so that each record is as long as its code's period needs.
+        Each pause after the first is set from the last period seen, a
+        quarter period past the last rise still missing (waveform.next_pause).
+        A pause adds a time point, which moves later edges by a few ps.
+        """
         name = f"osc_{code}_{temp:g}C_{vdd:g}V"
+        path = self.folder / f"{name}.txt"
+        traces = ["v(clk)", "v(xdut.ramp)", "v(xdut.rst)"]
+        needed = SKIP + MEASURED + 1
         self._oscillator(temp, vdd)
         self.session.command(
             f"alter vcode dc = {code}",
-            f"tran 0.1n {RECORD} 0 1n",
-            f"wrdata {name}.txt v(clk) v(xdut.ramp) v(xdut.rst)",
-            "destroy all")
+            f"stop when time > {FIRST_LOOK:g}",
+            f"tran 0.1n {LONGEST:g} 0 1n")
+        while True:
+            self.session.command("delete all", f"wrdata {name}.txt {' '.join(traces)}")
+            data = waveform.read_wrdata(path, traces)
+            time = data["time"]
+            rises = waveform.crossings(time, data["v(clk)"], vdd / 2, "rise")
+            pause = waveform.next_pause(rises, needed, time[-1])
+            if pause is None:
+                break
+            if time[-1] >= LONGEST * (1 - 1e-9):
+                raise trim.MeasurementError(
+                    f"code {code}: {len(rises)} rises of CLK_OUT in {LONGEST:g} s, need {needed}")
+            self.session.command(f"stop when time > {pause:g}", "resume")
+        self.session.command("destroy all")
         self.runs += 1
-        data = waveform.read_wrdata(self.folder / f"{name}.txt", ["v(clk)", "v(xdut.ramp)", "v(xdut.rst)"])
-        time = data["time"]
         frequency = waveform.frequency(time, data["v(clk)"], vdd / 2, skip=SKIP)
         # A comparator offset below zero can turn the ramp before it reaches
         # VREF, so the dead time is taken from VREF or from 95% of the ramp's

@@ -155,6 +155,30 @@ def test_periods_after_a_wake():
         waveform.check_periods_after(time, out, 0.9, 2841 * NS, 12, "the wake")
 
 
+def test_next_pause_from_last_period():
+    rises = np.array([280, 526]) * NS
+    # four rises missing after the second, a quarter period spare
+    assert waveform.next_pause(rises, 6, 600 * NS) == pytest.approx((526 + 4.25 * 246) * NS)
+    assert waveform.next_pause(np.array([280]) * NS, 6, 600 * NS) == pytest.approx(1200 * NS)
+    assert waveform.next_pause([], 6, 600 * NS) == pytest.approx(1200 * NS)
+    assert waveform.next_pause(np.arange(6) * 250 * NS, 6, 1400 * NS) is None
+
+
+def test_next_pause_always_moves_on():
+    # a record that ends long after its last rise still pauses later
+    pause = waveform.next_pause(np.array([100, 350]) * NS, 3, 2000 * NS)
+    assert pause > 2000 * NS
+
+
+def test_next_pause_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        waveform.next_pause(np.array([350, 100]) * NS, 6, 600 * NS)
+    with pytest.raises(MeasurementError):
+        waveform.next_pause([], 6, 0.0)
+    with pytest.raises(ValueError):
+        waveform.next_pause([], 2.5, 600 * NS)
+
+
 def test_wake_time_failures():
     _, (time, out) = clock_from_periods(100 * NS, [250 * NS] * 4, 1500 * NS)
     with pytest.raises(MeasurementError):

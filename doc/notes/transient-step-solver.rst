@@ -519,3 +519,68 @@ not compared. The largest moves were clock_duty at ff_hot, 0 C, 1.98 V
 (50.043 to 50.060%, 0.3% of its margin), model_agreement at ss_cold
 (-0.1541 to -0.1547%, 0.07% of its margin) and trim_reached (0.3665 to
 0.3659%, a frequency move of 0.0006%).
+
+7.7 Trim and drift transients as long as they measure
+'''''''''''''''''''''''''''''''''''''''''''''''''''''
+
+Section 7.6 left the trim and drift transients as the largest item: each
+recorded 2.6 us, about ten periods near 4 MHz, to average five or six after
+the three that are skipped. The periods settle within 0.002% after the
+second: at tt, 27 C, 1.8 V, code 71 gave 246.78, 250.90, 250.42, 250.41,
+250.41 and 250.41 ns (trim run folder of ``signoff sim signoff/bugle_tick.toml
+trim --corner tt``, 2026-12-25 15:15 UTC, extracted core). Each transient
+now pauses (ngspice's ``stop when time > t``, then ``resume``) and ends once
+CLK_OUT has risen six times, so that two periods are averaged after the
+three that are skipped, whatever the code's period: the first pause is at
+0.6 us, each later one a quarter period past the last rise still missing,
+from the last period seen (``bugle_tick.waveform.next_pause``). A pause adds
+a time point, so later edges move by a few ps against a run straight
+through; the stop time of 8 us is reached only by a clock below 1 MHz, and
+the command then stops with an error.
+
+The figures below are from ``signoff sim`` runs of the trim bench at
+ss_cold and ff_hot with two mismatch samples each, and of the drift bench
+at tt, 85 C, 1.62 V, on commit 83e75ae before the change and on the change,
+2026-12-25 15:33 to 15:49 UTC, extracted core, the two trees side by side
+with two cores each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, point
+     - Figure
+     - Before
+     - After
+   * - trim, ss_cold, 27 C, 1.8 V
+     - code, error
+     - 105, 0.3268%
+     - 105, 0.3270%
+   * - trim, ss_cold, sample 1
+     - code, error
+     - 112, 0.3359%
+     - 112, 0.3358%
+   * - trim, ss_cold, sample 2
+     - code, error
+     - 100, -0.2537%
+     - 100, -0.2545%
+   * - trim, ff_hot, 27 C, 1.8 V
+     - code, error
+     - 24, -0.0103%
+     - 24, -0.0101%
+   * - trim, ff_hot, sample 1
+     - code, error
+     - 37, 0.2265%
+     - 37, 0.2265%
+   * - trim, ff_hot, sample 2
+     - code, error
+     - 17, -0.0622%
+     - 17, -0.0623%
+   * - drift, tt, 85 C, 1.62 V
+     - code, frequency, drift, dead time
+     - 71, 3.922383 MHz, -1.7782%, 10.3306 ns
+     - 71, 3.922433 MHz, -1.7765%, 10.3349 ns
+
+Every search tried the same codes as before. No frequency moved by more
+than 0.0013% (the drift point). The four transients of a trim run took 170
+to 200 s before and 100 to 125 s after, and the drift run at tt, 85 C,
+1.62 V 177 s against 102 s, from its first record to its last.

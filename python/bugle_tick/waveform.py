@@ -2,6 +2,7 @@
 # waveform.py  wrdata reader and oscillator waveform figures
 # ---------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ __all__ = [
     "ramp_minimum",
     "wake_time",
     "check_periods_after",
+    "next_pause",
     "settle_time",
     "moving_average",
     "high_pulses",
@@ -292,6 +294,27 @@ def check_periods_after(time, clock, level, instant, needed, what):
     after = int(np.count_nonzero(rises > instant + 1e-12))
     if after < needed:
         raise MeasurementError(f"{after} periods after {what}, need {needed}; the record is too short")
+
+
+def next_pause(rises, needed, now, spare=0.25):
+    """Time at which a paused transient should look again for needed rises.
+
+    With two rises or more, the last period seen is taken to last: the pause
+    falls spare of a period past the rise still missing. With fewer, the
+    record is doubled. None once needed rises are in.
+    """
+    rises = np.asarray(rises, dtype=float)
+    needed = _count(needed, "needed")
+    if not (math.isfinite(now) and now > 0):
+        raise MeasurementError(f"now must be finite and positive, not {now!r}")
+    if len(rises) >= needed:
+        return None
+    if len(rises) < 2:
+        return 2 * now
+    period = rises[-1] - rises[-2]
+    if not period > 0:
+        raise MeasurementError("rises must be in order")
+    return max(float(rises[-1] + (needed - len(rises) + spare) * period), now + period * spare)
 
 
 def settle_time(time, value, t_start, tolerance):

@@ -378,7 +378,8 @@ The review of revision A found R-1 to R-7. Their handling is below.
        capacitance"). The schematic run of trim_code and trim_reached is
        the one of 14:50 UTC in A-2.
      - every row; whole_run_time on the pending list (67 minutes in the
-       runs of 17:37 and 23:13 UTC)
+       runs of 17:37 and 23:13 UTC; 53 minutes for the whole of CI in the
+       clean-clone CI run of 2026-12-25 started 15:50 UTC)
      - applied; the start-up and enoff cases that the extracted core first
        missed are met since the run of 23:13 UTC (section 5)
 
@@ -484,8 +485,8 @@ with an empty HOME), read from its report and run folders.
      - None needed. model_trim_search judges the search on the corner's
        model, and trim_accuracy judges the trim on transistors.
      - model_trim_search, trim_accuracy
-     - met: −0.088% to +0.213% on the model, −0.165% to +0.327% on
-       transistors
+     - met: −0.088% to +0.213% on the model, −0.166% to +0.327% on
+       transistors (clean-clone CI run of 2026-12-25 started 15:50 UTC)
    * - M-5
      - ``make check-generated`` dry-ran the planted faults on a copy of
        xschem/ and layout/ alone, so the logic fault, which patches rtl/,
@@ -496,10 +497,14 @@ with an empty HOME), read from its report and run folders.
    * - M-6
      - The whole run takes more than the 30 minutes that CI aims at
        (pending row whole_run_time).
-     - Not mended in this step. Two attempts are recorded in the design
-       note "Transient step and solver", section 6.
-     - the whole CI run
-     - open, on the pending list with this run's time
+     - Three attempts are recorded in the design note "Transient step and
+       solver", sections 6 and 7: KLU and a 1 ns step ceiling, the enable
+       latch fault on a block bench, one ngspice session a run with codes
+       stepped by alter, records cut to what their rows read.
+     - the whole CI run; ``make core-minutes``
+     - open, on the pending list: 332.7 core-minutes and 53 minutes of CI
+       on eight cores in the clean-clone CI run of 2026-12-25 started 15:50
+       UTC, against 240 core-minutes and 30 minutes
    * - M-7
      - The comparator's offset is 22.1 mV σ against the plan's 2 mV, and the
        untrimmed frequency spreads 3.8% to 4.1% σ over the mismatch samples

@@ -28,8 +28,9 @@ drift commands use ngspice's KLU solver (``.options klu``), a step ceiling
 of 1 ns and a charge tolerance of 1 fC (``chgtol=1e-15``). The trim and drift commands record 2.6 us in place of
 3.2 us: the period settles within 0.02% after the second output period at
 every corner and point of the whole run of 14:50 UTC, and 2.6 us leaves five
-periods near 4 MHz after the three that are skipped. KLU is not used in the
-DC, AC and noise decks: ngspice refuses a noise analysis under KLU, and DC
+periods near 4 MHz after the three that are skipped (section 7.7 later
+replaced the fixed record by one that ends after two settled periods). KLU
+is not used in the DC, AC and noise decks: ngspice refuses a noise analysis under KLU, and DC
 and AC need no speed-up.
 
 Each figure below is one run of the osc deck at tt, 0 C, 1.98 V, code 64,
@@ -150,8 +151,8 @@ script run by hand on its build folder, gives about 496 core-minutes: trim
 startup 43, and under 11 for the rest. On eight cores that is a floor of
 62 minutes, whatever the order of the queue.
 
-The trim record, already cut from 3.2 us to 2.6 us in attempt 1, cannot be
-cut further without measuring fewer than five settled periods, and no other
+The trim record, already cut from 3.2 us to 2.6 us in attempt 1, was then
+held to five settled periods (section 7.7 cut it to two), and no other
 bench's record was cut, since each holds what its row needs. Two attempts
 are recorded here, not three. The whole run stays over 30 minutes, and
 whole_run_time stays pending with its latest figure.
@@ -584,3 +585,157 @@ Every search tried the same codes as before. No frequency moved by more
 than 0.0013% (the drift point). The four transients of a trim run took 170
 to 200 s before and 100 to 125 s after, and the drift run at tt, 85 C,
 1.62 V 177 s against 102 s, from its first record to its last.
+
+7.8 The run after the trim and drift records were cut
+'''''''''''''''''''''''''''''''''''''''''''''''''''''
+
+``make core-minutes`` printed the table below on the build folder of the
+clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561. That
+CI took 53 minutes in all (15:50:43 to 16:43:41 UTC): about 3.5 minutes for
+the netlists, the layout and bt_core, 39.1 minutes for the spec rows of
+bugle_tick, 10.6 minutes for its three planted faults and under a minute for
+the tests. Its last lines were SIGNOFF PASS for bt_core and for bugle_tick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Core-minutes
+     - Longest run, min
+     - In the run of 13:09 UTC
+   * - trim
+     - 33
+     - 61.4
+     - 2.4
+     - 144.2
+   * - enoff
+     - 12
+     - 48.4
+     - 6.5
+     - 94.3
+   * - array
+     - 33
+     - 42.9
+     - 4.2
+     - 58.2
+   * - startup
+     - 12
+     - 29.1
+     - 3.7
+     - 35.8
+   * - drift
+     - 12
+     - 28.2
+     - 2.7
+     - 63.2
+   * - wakeup
+     - 12
+     - 27.7
+     - 3.1
+     - 33.6
+   * - model
+     - 3
+     - 21.5
+     - 7.6
+     - 32.8
+   * - osc
+     - 12
+     - 20.0
+     - 1.9
+     - 28.5
+   * - fault ramp_mirror_unit
+     - 5
+     - 15.8
+     - 5.9
+     - 22.6
+   * - logic
+     - 1
+     - 10.7
+     - 10.7
+     - 16.5
+   * - flow
+     - 1
+     - 7.3
+     - 7.3
+     - 9.5
+   * - fault logic_window_255
+     - 2
+     - 7.3
+     - 7.3
+     - 12.1
+   * - loop
+     - 12
+     - 4.6
+     - 2.8
+     - 5.5
+   * - headroom
+     - 12
+     - 2.3
+     - 1.1
+     - 2.9
+   * - fault enable_bypasses_latch
+     - 14
+     - 1.8
+     - 0.2
+     - 2.4
+   * - clock_logic
+     - 12
+     - 1.7
+     - 0.2
+     - 2.6
+   * - supply
+     - 1
+     - 1.5
+     - 1.5
+     - 1.7
+   * - noise
+     - 3
+     - 0.4
+     - 0.2
+     - 0.4
+   * - powerdown
+     - 3
+     - 0.2
+     - 0.1
+     - 0.2
+   * - reset
+     - 1
+     - 0.0
+     - 0.0
+     - 0.0
+   * - all
+     - 196
+     - 332.7
+     -
+     - 567.0
+
+The machine ran faster than in the run of 13:09 UTC, and not by one factor:
+the benches whose decks did not change between the two runs took 1.2 to
+1.95 times as long in the run before (loop 1.20, wakeup 1.21, startup 1.23,
+flow 1.30, array 1.36, osc 1.43, logic 1.54, enoff 1.95). trim and drift
+took 2.35 and 2.24 times as long, more than every unchanged bench but enoff,
+which agrees with the 40% that section 7.7 measured with both trees side
+by side. So the whole saving cannot be split between the machine and the
+change from these two runs alone.
+
+Every row's worst figure was compared with the run of 13:09 UTC (the
+README's results table of each run). Only four moved: trim_accuracy at
+ss_cold (0.3268 to 0.3270%), clock_typical at tt (-0.1652 to -0.1656%),
+and drift and drift_stretch, whose worst point moved from tt, 85 C, 1.62 V
+(-1.7782%, now -1.7765%) to ss_cold, 85 C, 1.62 V (-1.7772%). Each is a
+frequency move of 0.0017% or less. The thirty mismatch trims span codes 16
+to 113 in both runs; code by code they could not be compared, since the
+values.csv of the run of 13:09 UTC is no longer on this machine.
+
+7.9 Verdict after section 7.7
+'''''''''''''''''''''''''''''
+
+The whole run is still over both aims: 332.7 core-minutes and 53 minutes
+of CI on eight cores, of which 49.7 minutes are the bugle_tick sign-off,
+against 240 core-minutes and 30 minutes. whole_run_time stays pending with
+these figures; the attempts of sections 6 and 7 are the three recorded.
+What is left is spread over transients that the rows need: enoff's five
+judged wakes at twelve points (48.4), array's ff_hot mismatch sweeps,
+whose working point the OTA's tail bias leaves poorly set (section 7.4),
+startup's supply ramps (29.1) and wakeup's codes 0 and 127 (27.7).

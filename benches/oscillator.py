@@ -18,7 +18,7 @@ TRIM_TEMP  = 27
 TRIM_VDD   = 1.8
 PROBE_CODE = 64
 FIRST_LOOK = 0.6e-6             # first pause: two rises near 4 MHz, one at 2.5 MHz
-LONGEST    = 8e-6               # stop time: SKIP + MEASURED periods below 1 MHz do not fit
+LONGEST    = 8e-6               # stop time: six rises fit down to about 0.8 MHz
 
 
 class Bench:

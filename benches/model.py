@@ -12,7 +12,7 @@ from model_blocks import ROOT, model, waveform
 
 CODES          = (0, 64, 127)
 SKIP           = 2              # as the osc bench
-RECORD         = "3.2u"         # as the osc bench
+RECORD         = "3.2u"         # code 0 at ss_cold: seven CLK_OUT rises, four periods after SKIP
 TARGET_HZ      = 4.000e6
 TOP            = "model_search_tb"
 SEARCH_RTL     = ROOT / "rtl" / "bt_trim_search.sv"

@@ -20,7 +20,7 @@ bt0   t0 0 v = {vdd} * (floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
 vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
-xcmp    vdd 0 ramp vref pbias run run_b cmp bt_comparator
+xcmp    vdd 0 ramp vref pbias run run_b 0 cmp bt_comparator
 vramp   ramp 0 {vref/2}
 
 * Six bits can flip between adjacent codes, and with the default limit a

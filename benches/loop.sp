@@ -23,7 +23,7 @@ vt0   t0 0 0
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vfb vtap vtfb bt_core
 vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
-xcmp    vdd 0 ramp vref pbias run run_b cmp bt_comparator
+xcmp    vdd 0 ramp vref pbias run run_b 0 cmp bt_comparator
 vramp   ramp 0 {vref}
 vmain   vfb  vr   dc 0 ac 0
 vtcb    vtfb vtap dc 0 ac 0

@@ -20,7 +20,7 @@ vt0   t0 0 0
 xcore   vdd 0 vref pbias itail itc isu ramp rst run run_b t6 t5 t4 t3 t2 t1 t0 vr vr vtap vtap bt_core
 vrst    rst 0 0
 xmirror vdd 0 pbias pcas ramp itail itc isu run run_b bt_mirror
-xcmp    vdd 0 ramp vref pbias run run_b cmp bt_comparator
+xcmp    vdd 0 ramp vref pbias run run_b 0 cmp bt_comparator
 vramp   ramp 0 {vref/2}
 .options itl1=1000 itl2=1000
 * a first guess near the working point, since the extracted core at ss, 0 C

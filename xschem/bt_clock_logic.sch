@@ -39,38 +39,14 @@ N 400 -160 400 -230 {}
 N 440 -160 550 -160 {}
 C {lab_pin.sym} 550 -160 0 1 {name=l22 lab=VDD}
 N 440 -130 440 -60 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -340 0 0 {name=Mext3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -160 0 0 {name=Mextc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 660 -370 660 -420 {}
-N 660 -340 770 -340 {}
-N 770 -340 770 -420 {}
-N 620 -340 620 -270 {}
-N 660 -310 660 -190 {}
-C {lab_wire.sym} 660 -290 0 0 {name=l31 lab=ext3}
-N 620 -160 620 -230 {}
-N 660 -160 770 -160 {}
-C {lab_pin.sym} 770 -160 0 1 {name=l34 lab=VDD}
-N 660 -130 660 -60 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -340 0 0 {name=Mext4 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -160 0 0 {name=Mextc4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 880 -370 880 -420 {}
-N 880 -340 990 -340 {}
-N 990 -340 990 -420 {}
-N 840 -340 840 -270 {}
-N 880 -310 880 -190 {}
-C {lab_wire.sym} 880 -290 0 0 {name=l43 lab=ext4}
-N 840 -160 840 -230 {}
-N 880 -160 990 -160 {}
-C {lab_pin.sym} 990 -160 0 1 {name=l46 lab=VDD}
-N 880 -130 880 -60 {}
-N 0 -420 990 -420 {}
-N 0 -270 840 -270 {}
-N 0 -230 840 -230 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 20 0 0 {name=Chold model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+N 0 -420 550 -420 {}
+N 0 -270 400 -270 {}
+N 0 -230 400 -230 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 20 0 0 {name=Chold model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 20 0 0 {name=Mdump W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 20 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_stdcells/inv_1.sym} 1700 -60 0 0 {name=xholdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-N 220 -60 1660 -60 {}
+C {sky130_stdcells/inv_1.sym} 1640 -60 0 0 {name=xholdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 220 -60 1600 -60 {}
 C {lab_wire.sym} 1000 -60 0 0 {name=l56 lab=hold}
 N 1080 -10 1080 -60 {}
 N 1080 50 1080 200 {}
@@ -84,21 +60,29 @@ N 1540 -60 1540 -10 {}
 N 1540 50 1540 200 {}
 N 1300 20 1260 20 {}
 C {lab_pin.sym} 1260 20 0 0 {name=l68 lab=RUN_B}
-N 0 100 1000 100 {}
-N 1000 100 1000 20 {}
-N 1000 20 1040 20 {}
-C {sky130_stdcells/or3_4.sym} 1960 -60 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 0 100 100 100 {}
+C {sky130_stdcells/inv_1.sym} 940 20 0 0 {name=xrstb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 980 20 1040 20 {}
+C {lab_wire.sym} 1020 20 0 0 {name=l130 lab=rst_b}
+C {lab_pin.sym} 900 20 0 0 {name=l131 lab=RST}
+C {sky130_stdcells/nand3b_4.sym} 1960 -60 0 0 {name=xset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N 100 100 100 120 {}
 N 100 180 100 200 {}
 C {lab_pin.sym} 0 200 0 0 {name=l75 lab=VSS}
 N 0 200 1540 200 {}
 C {sky130_stdcells/dfrbp_2.sym} 2320 -40 0 0 {name=xdivide VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-N 1740 -60 1900 -60 {}
-C {lab_wire.sym} 1800 -60 0 0 {name=l79 lab=holdn}
+N 1680 -60 1700 -60 {}
+N 1700 -60 1700 -80 {}
+N 1700 -80 1720 -80 {}
+C {sky130_stdcells/nand2_1.sym} 1780 -60 0 0 {name=xclear VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1720 -40 0 0 {name=l132 lab=RST}
+N 1840 -60 1900 -60 {}
+C {lab_wire.sym} 1870 -60 0 0 {name=l133 lab=qb}
+C {lab_wire.sym} 1690 -60 0 0 {name=l79 lab=holdn}
 N 1900 -100 1860 -100 {}
 C {lab_pin.sym} 1860 -100 0 0 {name=l81 lab=CMP}
 N 1900 -20 1860 -20 {}
-C {lab_pin.sym} 1860 -20 0 0 {name=l83 lab=RUN_B}
+C {lab_pin.sym} 1860 -20 0 0 {name=l83 lab=RUN}
 C {sky130_stdcells/dlxtn_1.sym} 300 500 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N 2020 -60 2230 -60 {}
 C {sky130_stdcells/buf_2.sym} 700 420 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -137,19 +121,24 @@ C {capa.sym} 1200 630 0 0 {name=Cwire_runb m=1 value=30f footprint=1206 device="
 N 1200 580 1200 600 {}
 N 0 700 1200 700 {}
 N 1200 700 1200 660 {}
-T {reset extension, four bias units of I/4 with LV cascodes
-HOLD is charged by bias units after CMP falls, so the extension scales with I like the ramp} 200 -600 0 0 0.2 0.2 {layer=4}
-T {sets the extension with the
-four units, MIM like the ramp
-capacitor, most of the HOLD load} 1580 70 0 0 0.2 0.2 {layer=4}
-T {empties HOLD within the
-0.8 ns CMP pulse at ff, 85 C} 820 130 0 0 0.2 0.2 {layer=4}
+T {reset extension, two bias units of I/4 with LV cascodes
+HOLD charges from ground while RST is high, so the extension scales with I like the ramp
+and does not depend on the width of the CMP pulse} 200 -600 0 0 0.2 0.2 {layer=4}
+T {smallest MIM; with the device
+loads on HOLD it sets about
+3 ns at code 127, tt} 1580 70 0 0 0.2 0.2 {layer=4}
+T {holds HOLD at ground between resets
+and sinks the units' I/2 there} 820 130 0 0 0.2 0.2 {layer=4}
 T {keeps HOLD low while disabled} 1240 230 0 0 0.2 0.2 {layer=4}
-T {single load
-on HOLD} 1640 -130 0 0 0.2 0.2 {layer=4}
-T {reset driver, the only kit cell
-between CMP and RST, drives
-the ramp switch} 1880 -200 0 0 0.2 0.2 {layer=4}
+T {extension threshold, about
+half of VDD, so the extension
+grows with VDD and offsets the
+kit cells' delays} 1560 -200 0 0 0.2 0.2 {layer=4}
+T {trip latch: CMP sets RST, the
+extension clears it; CMP ends when
+PH changes and may pulse again in
+the reset, which the latch ignores;
+drives the ramp switch} 1760 -330 0 0 0.2 0.2 {layer=4}
 T {divide by two, clocked by RST rather than CMP
 because RST has a guaranteed minimum width
 and kit-cell edges, drive for the CLK_OUT load} 2240 70 0 0 0.2 0.2 {layer=4}

@@ -12,6 +12,8 @@ vrun  run_s  0 {vdd}
 rrun  run_s  run 1k
 vrunb runb_s 0 0
 rrunb runb_s run_b 1k
+vph   ph_s   0 0
+rph   ph_s   ph 1k
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -30,7 +32,7 @@ xmirror vdd 0 pbias pcas iout iout iout iout run run_b bt_mirror
 * ---------------------------------------------------------------------------
 vinp  inp_s 0 pwl(0 0.5 1 0.5)
 rinp  inp_s inp 1k
-xcmp  vddc 0 inp inm pbias run run_b cmp bt_comparator
+xcmp  vddc 0 inp inm pbias run run_b ph cmp bt_comparator
 xdump cmp 0 0 vdd vdd dump_n sky130_fd_sc_hd__inv_1
 xrst  cmp 0 0 0 0 vdd vdd rst sky130_fd_sc_hd__or3_4
 cwire cmp 0 5f
@@ -59,6 +61,13 @@ dc vinp 0.35 0.65 0.1m
 meas dc trip when v(cmp)=0.5*v(vdd)
 let trip_mv = trip*1000
 echo "trip_mv = $&trip_mv"
+let supply = v(vdd)[0]
+alter vph dc = $&supply
+dc vinp 0.35 0.65 0.1m
+meas dc trip_ph1 when v(cmp)=0.5*v(vdd)
+let trip_ph1_mv = trip_ph1*1000
+echo "trip_ph1_mv = $&trip_ph1_mv"
+alter vph dc = 0
 
 * ---------------------------------------------------------------------------
 * Ramp load, delay and supply current

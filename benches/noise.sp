@@ -26,7 +26,7 @@ rsense  ramp ramp_s 10k noisy=0
 vsense  ramp_s 0 dc {vref/2} ac 1
 
 * comparator balanced at its threshold, input noise referred to INP
-xcmp    vdd 0 inp vref pbias run run_b cmp bt_comparator
+xcmp    vdd 0 inp vref pbias run run_b 0 cmp bt_comparator
 vinp    inp 0 dc {vref} ac 1
 
 .options itl1=1000 itl2=1000

@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -420 0 1 {name=p1 lab=VDD}
-C {iopin.sym} 0 400 0 1 {name=p2 lab=VSS}
-C {iopin.sym} 0 -60 0 1 {name=p3 lab=INP}
-C {iopin.sym} 0 -180 0 1 {name=p4 lab=INM}
-C {iopin.sym} 0 -270 0 1 {name=p5 lab=PBIAS}
-C {iopin.sym} 0 300 0 1 {name=p6 lab=RUN}
-C {iopin.sym} 0 340 0 1 {name=p7 lab=RUN_B}
-C {iopin.sym} 2580 60 0 0 {name=p8 lab=OUT}
-T {bt_comparator  two-stage continuous-time comparator} 0 -620 0 0 0.4 0.4 {}
+C {iopin.sym} -900 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -900 400 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -900 40 0 1 {name=p3 lab=INP}
+C {iopin.sym} -900 -180 0 1 {name=p4 lab=INM}
+C {iopin.sym} -900 -270 0 1 {name=p5 lab=PBIAS}
+C {iopin.sym} -900 300 0 1 {name=p6 lab=RUN}
+C {iopin.sym} -900 340 0 1 {name=p7 lab=RUN_B}
+C {iopin.sym} -900 230 0 1 {name=p8 lab=PH}
+C {iopin.sym} 2780 80 0 0 {name=p9 lab=CMP}
+T {bt_comparator  two-stage comparator, chopped by PH} -900 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -340 0 0 {name=Mtail1 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -340 0 0 {name=Mtail2 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -340 0 0 {name=Mtail3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -185,7 +186,7 @@ N 2360 190 2360 400 {}
 N 2360 160 2480 160 {}
 N 2480 160 2480 400 {}
 C {lab_wire.sym} 2220 60 0 0 {name=l171 lab=detb}
-N 2360 60 2580 60 {}
+N 2360 60 2540 60 {}
 C {lab_pin.sym} 700 -160 0 0 {name=l173 lab=VDD}
 N 700 -160 2470 -160 {}
 N 0 400 2480 400 {}
@@ -224,3 +225,70 @@ T {restoring inverter, light load on DET
 output inverter, drives an inv_1 and an or3_4 input
 minimum size, hvt PMOS as in the kit cells
 for low leakage while disabled} 2040 430 0 0 0.2 0.2 {layer=4}
+
+N -900 -420 0 -420 {}
+N -900 -270 0 -270 {}
+N -900 400 0 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -200 1 0 {name=Msw_mm W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 20 1 0 {name=Msw_pp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -80 1 0 {name=Msw_mp W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -130 1 0 {name=Msw_pm W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -900 -180 -230 -180 {}
+N -170 -180 0 -180 {}
+N -900 40 -230 40 {}
+N -170 40 -40 40 {}
+N -40 40 -40 -110 {}
+N -40 -60 0 -60 {}
+N -650 40 -650 -60 {}
+N -650 -60 -530 -60 {}
+N -470 -60 -100 -60 {}
+N -100 -60 -100 -180 {}
+N -550 -180 -550 -110 {}
+N -550 -110 -430 -110 {}
+N -370 -110 -40 -110 {}
+C {lab_wire.sym} -70 -180 0 0 {name=l301 lab=gate_m}
+C {lab_wire.sym} -110 40 0 0 {name=l302 lab=gate_p}
+C {lab_pin.sym} -200 -220 0 1 {name=l303 lab=ph_b}
+C {lab_pin.sym} -200 0 0 1 {name=l304 lab=ph_b}
+C {lab_pin.sym} -500 -100 0 1 {name=l305 lab=PH}
+C {lab_pin.sym} -400 -150 0 1 {name=l306 lab=PH}
+N -200 -180 -200 -150 {}
+C {lab_pin.sym} -200 -150 0 1 {name=l307 lab=VSS}
+N -200 40 -200 70 {}
+C {lab_pin.sym} -200 70 0 1 {name=l308 lab=VSS}
+N -500 -60 -500 -30 {}
+C {lab_pin.sym} -500 -30 0 1 {name=l309 lab=VSS}
+N -400 -110 -400 -80 {}
+C {lab_pin.sym} -400 -80 0 1 {name=l310 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -700 170 0 0 {name=Mphasep W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=Mphasen W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -720 170 -740 170 {}
+N -740 170 -740 300 {}
+N -740 300 -720 300 {}
+N -900 230 -740 230 {}
+N -680 200 -680 270 {}
+N -680 235 -600 235 {}
+C {lab_pin.sym} -600 235 0 1 {name=l311 lab=ph_b}
+N -680 140 -680 110 {}
+N -680 110 -620 110 {}
+N -680 170 -620 170 {}
+N -620 170 -620 110 {}
+C {lab_pin.sym} -680 110 0 0 {name=l312 lab=VDD}
+N -680 330 -680 400 {}
+N -680 300 -620 300 {}
+N -620 300 -620 400 {}
+C {sky130_stdcells/xor2_1.sym} 2600 80 0 0 {name=xsense VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_wire.sym} 2460 60 0 0 {name=l313 lab=out}
+N 2500 100 2540 100 {}
+C {lab_pin.sym} 2500 100 0 0 {name=l314 lab=PH}
+N 2660 80 2780 80 {}
+T {input swap, minimum nfet_01v8
+RAMP and VREF stay below 0.6 V, so NMOS
+alone passes them with 0.4 V of overdrive
+at ss, 0 C, 1.62 V
+one crossing, where INM meets gate_p} -880 -560 0 0 0.2 0.2 {layer=4}
+T {phase inverter, minimum size,
+hvt PMOS for low leakage while disabled} -880 440 0 0 0.2 0.2 {layer=4}
+T {kit XOR restores the sense, so
+CMP high means INP above INM
+PH is low while RUN is low} 2520 160 0 0 0.2 0.2 {layer=4}

@@ -33,6 +33,7 @@ class Bench:
         self.runs = 0
         self.loaded = None      # circuit in the session: "currents" or "osc"
         self.state = None       # (temp, vdd) of the loaded oscillator
+        self.duties = {}        # duty in percent by (code, temp, vdd)
 
     def close(self):
         self.session.finish()
@@ -123,6 +124,7 @@ class Bench:
         self.session.command("destroy all")
         self.runs += 1
         frequency = waveform.frequency(time, data["v(clk)"], vdd / 2, skip=SKIP)
+        self.duties[(code, temp, vdd)] = waveform.duty(time, data["v(clk)"], vdd / 2, skip=SKIP)
         # A comparator offset below zero can turn the ramp before it reaches
         # VREF, so the dead time is taken from VREF or from 95% of the ramp's
         # peak in the second half of the record, whichever is lower.

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import sys
 
-from oscillator import Bench
+from oscillator import TRIM_TEMP, TRIM_VDD, Bench
 
 bench = Bench()
 predicted, start, result = bench.trim()
@@ -13,6 +13,7 @@ print(f"refit_code = {start}")
 print(f"code = {result.code}")
 print(f"error_pct = {result.error_pct:.4f}")
 print(f"freq_mhz = {result.frequency / 1e6:.6f}")
+print(f"duty_pct = {bench.duties[(result.code, TRIM_TEMP, TRIM_VDD)]:.3f}")
 print(f"simulations = {bench.runs}")
 print(f"transients = {bench.runs - 1}")
 print(f"searched_codes = {len(result.tried)}")

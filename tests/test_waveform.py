@@ -131,6 +131,39 @@ def test_dead_time_needs_a_release_per_cycle():
         waveform.dead_time(time, ramp, np.zeros_like(time), 0.5, 0.9)
 
 
+
+def test_resets_count_clock_edges_per_trip():
+    # Reset pulses of 4 ns every 100 ns; the clock toggles 1 ns after each
+    # reset rises, and once more 2 ns after the third reset ends (a double
+    # clock). The ramp is 1 mV above ground at each release.
+    starts = np.arange(1, 9) * 100
+    reset_points, clock_points, ramp_points = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    level = 0.0
+    for number, start in enumerate(starts):
+        reset_points += [(start - 0.1, 0.0), (start + 0.1, VDD), (start + 3.9, VDD), (start + 4.1, 0.0)]
+        toggles = [start + 1] + ([start + 6] if number == 2 else [])
+        for toggle in toggles:
+            clock_points += [(toggle - 0.1, level), (toggle + 0.1, VDD - level)]
+            level = VDD - level
+        ramp_points += [(start, 0.5), (start + 3, 0.001), (start + 5, 0.001)]
+    stop = 900.0
+    for points in (reset_points, clock_points, ramp_points):
+        points.append((stop, points[-1][1]))
+    grid = np.arange(0, stop + 0.01, 0.05)
+    trace = lambda points: np.interp(grid, *np.array(points).T)
+    time = grid * NS
+
+    widths, ramp_at, edges = waveform.resets(time, trace(reset_points), trace(clock_points), trace(ramp_points), VDD / 2)
+    assert len(widths) == 7
+    assert widths == pytest.approx(4 * NS, abs=0.01 * NS)
+    assert ramp_at == pytest.approx(0.001, abs=1e-9)
+    assert list(edges) == [1, 1, 2, 1, 1, 1, 1]
+
+    _, _, edges = waveform.resets(time, trace(reset_points), trace(clock_points), trace(ramp_points), VDD / 2, skip=3)
+    assert list(edges) == [1, 1, 1, 1]
+    with pytest.raises(MeasurementError):
+        waveform.resets(time, trace(reset_points), trace(clock_points), trace(ramp_points), VDD / 2, skip=7)
+
 # ---------------------------------------------------------------------------
 # Start-up figures
 # ---------------------------------------------------------------------------

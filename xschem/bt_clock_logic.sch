@@ -61,10 +61,14 @@ N 1540 50 1540 200 {}
 N 1300 20 1260 20 {}
 C {lab_pin.sym} 1260 20 0 0 {name=l68 lab=RUN_B}
 N 0 100 100 100 {}
-C {sky130_stdcells/inv_1.sym} 940 20 0 0 {name=xrstb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd1_1.sym} 760 40 0 0 {name=xlate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 720 40 0 0 {name=l134 lab=RST}
+N 800 40 860 40 {}
+C {lab_wire.sym} 830 40 0 0 {name=l135 lab=rst_late}
+C {sky130_stdcells/nor2_1.sym} 920 20 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 860 0 0 0 {name=l131 lab=RST}
 N 980 20 1040 20 {}
 C {lab_wire.sym} 1020 20 0 0 {name=l130 lab=rst_b}
-C {lab_pin.sym} 900 20 0 0 {name=l131 lab=RST}
 C {sky130_stdcells/nand3b_4.sym} 1960 -60 0 0 {name=xset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 N 100 100 100 120 {}
 N 100 180 100 200 {}
@@ -128,7 +132,9 @@ T {smallest MIM; with the device
 loads on HOLD it sets about
 3 ns at code 127, tt} 1580 70 0 0 0.2 0.2 {layer=4}
 T {holds HOLD at ground between resets
-and sinks the units' I/2 there} 820 130 0 0 0.2 0.2 {layer=4}
+and sinks the units' I/2 there; turns on
+a delay cell after RST falls, so that
+HOLD cannot clear the latch twice} 700 130 0 0 0.2 0.2 {layer=4}
 T {keeps HOLD low while disabled} 1240 230 0 0 0.2 0.2 {layer=4}
 T {extension threshold, about
 half of VDD, so the extension

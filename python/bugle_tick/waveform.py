@@ -257,6 +257,24 @@ def ramp_minimum(time, ramp, skip=0):
     return float(np.mean(minima))
 
 
+
+def resets(time, reset, clock, ramp, level, skip=0):
+    """(width, ramp at release, clock edges) of each reset pulse after skip.
+
+    The clock's edges are counted from a reset's rise to the next reset's
+    rise, so the last whole pulse, which has no next rise, is left out.
+    """
+    starts, widths = high_pulses(time, reset, level)
+    starts, widths = starts[_count(skip):], widths[_count(skip):]
+    if len(starts) < 2:
+        raise MeasurementError(f"{len(starts)} reset pulses after skipping {skip}, need 2")
+
+    edges = np.sort(np.concatenate([crossings(time, clock, level, "rise"),
+                                    crossings(time, clock, level, "fall")]))
+    counts = np.diff(np.searchsorted(edges, starts, side="left"))
+    release = starts[:-1] + widths[:-1]
+    return widths[:-1], np.interp(release, *_trace(time, ramp)), counts
+
 # ---------------------------------------------------------------------------
 # Start-up figures
 # ---------------------------------------------------------------------------

@@ -59,7 +59,8 @@ set clamp_length        0.15
 # ---------------------------------------------------------------------------
 # Ramp sizes
 # ---------------------------------------------------------------------------
-set ramp_cap            23.3
+set ramp_cap            23.95
+set ramp_contact_cover  +5
 set reset_width         4
 set reset_length        0.15
 set reset_fingers       2
@@ -815,16 +816,45 @@ set y [cap_row tccomp $x0 [expr {$y + 1.0}] $tc_comp_cap og2 VSS]
 foreach key {tccomp/top tccomp/bottom} { to_column $key }
 
 # ---------------------------------------------------------------------------
-# Ramp: reset switch and timing capacitor beside it
+# Ramp: timing capacitor with the reset switch over it
 # ---------------------------------------------------------------------------
-set fingers {}
-for {set f 0} {$f < $reset_fingers} {incr f} {
-    lappend fingers [list nfet_01v8 $reset_length [expr {double($reset_width) / $reset_fingers}] RST VSS RAMP]
+# RAMP never reaches the columns. A metal4 strap joins the top plate to the
+# reset drains' bus and carries the port label, so the only RAMP wiring is
+# this corner. The top plate's contacts and metal4 cover a strip at its left
+# edge (the generator's ccov), because Magic takes metal4 over the plate as
+# capacitance to the bottom plate although capm lies between them.
+proc ramp_rows {x0 ybase} {
+    global ramp_cap ramp_contact_cover reset_width reset_length reset_fingers labels
+    set cell [device cap_mim_m3_1 w $ramp_cap l $ramp_cap ccov $ramp_contact_cover]
+    lassign [cell_size $cell] w h
+    place $cell [expr {$x0 + $w / 2.0}] [expr {$ybase + $h / 2.0}]
+    set ycap [expr {$ybase + $h}]
+
+    # bottom plate to VSS at the right
+    set ybottom [bus ramp/bottom m3 [expr {$ycap + 1.0}] VSS]
+    set xb [expr {$x0 + $w - 0.6}]
+    vwire m3 $xb [expr {$ycap - 0.5}] $ybottom
+    bus_reach ramp/bottom $xb
+
+    # reset switch
+    set fingers {}
+    for {set f 0} {$f < $reset_fingers} {incr f} {
+        lappend fingers [list nfet_01v8 $reset_length [expr {double($reset_width) / $reset_fingers}] RST VSS RAMP]
+    }
+    set ytop [mos_row reset $x0 [expr {$ycap + 1.0}] $fingers VSS p]
+
+    # top plate strap, centred on the contact strip
+    set strip [expr {max(0.32, ($ramp_cap - 0.4) * abs($ramp_contact_cover) / 100.0)}]
+    set xt [expr {$x0 + 0.4 + $strip / 2.0}]
+    set yramp [bus reset/sd/RAMP m3 0 RAMP]
+    vwire m4 $xt [expr {$ycap - 2.0}] $yramp
+    via3 $xt $yramp
+    bus_reach reset/sd/RAMP $xt
+    lappend labels [list RAMP metal4 $xt [expr {$ycap + 0.5}]]
+    return $ytop
 }
-set y [mos_row reset $x0 [expr {$y + 1.0}] $fingers VSS p]
-foreach key {reset/sd/RAMP reset/gate/RST reset/tap} { to_column $key }
-set y [cap_row ramp $x0 [expr {$y + 1.0}] $ramp_cap RAMP VSS]
-foreach key {ramp/top ramp/bottom} { to_column $key }
+set y [ramp_rows $x0 [expr {$y + 1.0}]]
+foreach key {ramp/bottom reset/gate/RST reset/tap} { to_column $key }
 
 # ---------------------------------------------------------------------------
 # Columns, buses and output

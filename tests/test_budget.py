@@ -26,12 +26,13 @@ def square(path, frequency, stop=3.2e-6, step=0.25e-9, edge=1e-9):
     path.write_text("\n".join(lines) + "\n")
 
 
-def make_run(folder, trim=None, reached=None, drifts=None, probes=None, deads=None):
+def make_run(folder, trim=None, reached=None, drifts=None, probes=None, deads=None, currents=None):
     trim = trim or {"tt": -0.10, "ss_cold": 0.30, "ff_hot": -0.20}
     reached = reached or {"tt": (-0.2, 0.25), "ss_cold": (-0.1, 0.35), "ff_hot": (-0.3, 0.1)}
     drifts = drifts or {"tt": (-1.8, 0.6), "ss_cold": (-0.9, 0.4), "ff_hot": (-1.1, 1.2)}
     probes = probes or {"tt": (4.0e6, 4.2e6), "ss_cold": (3.0e6, 3.0e6 * 1.02), "ff_hot": (5.0e6, 5.05e6)}
     deads = deads or {"tt": (6.0, 8.0), "ss_cold": (7.0, 7.5), "ff_hot": (5.0, 5.2)}
+    currents = currents or {"tt": (5.0e-6, 5.1e-6), "ss_cold": (4.0e-6, 4.0e-6), "ff_hot": (6.0e-6, 6.3e-6)}
     spec = folder / "spec"
     spec.mkdir()
     rows = ["row,where,value,unit,netlist"]
@@ -45,6 +46,8 @@ def make_run(folder, trim=None, reached=None, drifts=None, probes=None, deads=No
             run = spec / "trim" / f"{corner}_temp_27.0_vdd_1.8_sample_{sample}"
             run.mkdir(parents=True)
             square(run / budget.PROBE_RECORD, frequency)
+            table = np.linspace(0.5, 1.5, 128) * currents[corner][sample - 1] / np.linspace(0.5, 1.5, 128)[64]
+            (run / budget.CURRENTS).write_text("v-sweep current\n" + "\n".join(f"{code} {-value:.9e}" for code, value in enumerate(table)) + "\n")
             (run / "run.log").write_text(f"code = {60 + sample}\n")
         for (temp, vdd), dead in zip([(0.0, 1.62), (85.0, 1.98)], deads[corner]):
             run = spec / "drift" / f"{corner}_temp_{temp}_vdd_{vdd}"
@@ -98,6 +101,23 @@ def test_mismatch_before_trim_is_sigma_of_probe(run):
     assert term.per_corner["tt"][1] == pytest.approx(0.2 / np.sqrt(2) / 4.1 * 100, rel=1e-3)
     assert term.high == pytest.approx(term.per_corner["tt"][1])
     assert term.when == "before trim"
+
+
+def test_mismatch_split_into_current_and_ramp(run):
+    current = budget.mismatch_current(run)
+    assert current.per_corner["ss_cold"][1] == pytest.approx(0.0, abs=1e-9)
+    assert current.per_corner["ff_hot"][1] == pytest.approx(0.3 / np.sqrt(2) / 6.15 * 100, rel=1e-6)
+    # at ss_cold the current is equal and the frequency 2% apart, so the
+    # ramp term carries the whole spread
+    ramp = budget.mismatch_ramp(run)
+    assert ramp.per_corner["ss_cold"][1] == pytest.approx(budget.mismatch_before(run).per_corner["ss_cold"][1], rel=1e-3)
+
+
+def test_current_table_of_wrong_length(tmp_path):
+    spec = make_run(tmp_path)
+    (spec / "trim" / "tt_temp_27.0_vdd_1.8_sample_1" / budget.CURRENTS).write_text("v-sweep current\n0 1e-6\n")
+    with pytest.raises(MeasurementError):
+        budget.mismatch_current(budget.Run(spec, "x"))
 
 
 def test_drift_extremes(run):

@@ -23,6 +23,7 @@ from . import waveform
 CORNERS      = ("tt", "ss_cold", "ff_hot")
 PROBE_CODE   = 64
 PROBE_RECORD = "osc_64_27C_1.8V.txt"
+CURRENTS     = "currents.txt"      # V-to-I current at codes 0 to 127
 PROBE_SKIP   = 3                # output cycles that the trim bench drops
 TRIM_VDD     = 1.8
 FIGURE       = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -240,6 +241,39 @@ def mismatch_before(run):
                 f"trim bench, first transient at code {PROBE_CODE} of each sample, {run.name}")
 
 
+def probe_current(folder):
+    """V-to-I current at the probe code, from the trim bench's DC sweep."""
+    current = np.abs(waveform.read_wrdata(Path(folder) / CURRENTS, ["current"])["current"])
+    if len(current) != 128:
+        raise MeasurementError(f"{folder}: {len(current)} currents, need one for each of 128 codes")
+    return float(current[PROBE_CODE])
+
+
+def _sigma_term(run, name, figure, source):
+    per_corner = {}
+    for corner in CORNERS:
+        values = np.array([figure(folder) for folder in run.sample_folders("trim", corner)])
+        if len(values) < 2:
+            raise MeasurementError(f"fewer than two samples at {corner}")
+        sigma = float(np.std(values, ddof=1) / np.mean(values) * 100)
+        per_corner[corner] = (-sigma, sigma)
+    sigma = _spread(per_corner)[1]
+    return Term(name, "before trim", -sigma, sigma, per_corner, f"{source}, {run.name}")
+
+
+def mismatch_current(run):
+    """Spread of the V-to-I current at the probe code (OTA, TC bias, TC device, string)."""
+    return _sigma_term(run, "V-to-I current (1 sigma)", probe_current,
+                       f"trim bench, DC sweep of each sample at code {PROBE_CODE}")
+
+
+def mismatch_ramp(run):
+    """Spread of frequency over V-to-I current at the probe code (mirror, comparator, ramp)."""
+    return _sigma_term(run, "ramp per current (1 sigma)",
+                       lambda folder: probe_frequency(folder) / probe_current(folder),
+                       f"trim bench, first transient over DC current at code {PROBE_CODE}")
+
+
 def comparator_delay(run):
     """Frequency moved by the dead time's change over the points, at the trimmed code.
 
@@ -277,7 +311,8 @@ class Budget:
 
 
 def budget(run):
-    terms = [trim_step(run), mismatch_after(run), drift(run), comparator_delay(run), mismatch_before(run)]
+    terms = [trim_step(run), mismatch_after(run), drift(run), comparator_delay(run), mismatch_before(run),
+             mismatch_current(run), mismatch_ramp(run)]
     by_name = {term.name: term for term in terms}
     # The trim residual over nominal and mismatch samples, then the drift on top
     residual_low = min(by_name["trim step"].low, by_name["mismatch"].low)

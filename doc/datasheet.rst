@@ -20,9 +20,13 @@ res_high_po string in series with a triode NMOS. The NMOS has a negative
 temperature coefficient that cancels most of the string's positive one, and
 its gate is set from VREF, so its resistance does not follow VDD. A
 low-voltage cascode PMOS mirror copies I = VREF/R onto a MIM capacitor, a
-two-stage comparator with VREF as its threshold trips at 0.5 V, a reset
-held while the comparator is high empties the capacitor, and a DFF divides
-by two for a 50% output. The output period is
+two-stage comparator with VREF as its threshold trips at 0.5 V, a latched
+reset of a few nanoseconds empties the capacitor, and a DFF divides by two
+for the output. The comparator is chopped on the DFF's output (PH): its
+inputs are swapped at every trip, so that its offset lengthens one ramp of
+an output period and shortens the other. The offset then cancels in the
+period and shows in the duty cycle instead, by about 50·V_os/VREF points.
+The output period is
 
 .. math::
 
@@ -57,10 +61,13 @@ The blocks are listed in the table below.
      - pfet_01v8_lvt low-voltage cascode mirror and its cascode bias
      - schematic
    * - bt_comparator
-     - two-stage continuous-time comparator, pfet_01v8_lvt input pair
+     - two-stage continuous-time comparator, pfet_01v8_lvt input pair,
+       nfet_01v8 chopper switches at the pair's gates, XOR of the output
+       with PH
      - schematic
    * - bt_clock_logic
-     - reset extension, kit DFF divide-by-two, enable latch, output buffer
+     - trip latch with a mirror-biased reset extension, kit DFF
+       divide-by-two, enable latch
      - schematic
    * - bt_trim_search
      - production trim search in synthesisable SystemVerilog (section 6)

@@ -10,7 +10,7 @@
 set unit_width          2.85
 set segment_length      0.52
 set segments_per_unit   3
-set fixed_units         95
+set fixed_units         99
 set units_per_row       16
 set dummy_units         1
 set switch_length       0.15
@@ -18,7 +18,7 @@ set switch_length       0.15
 set switch_pins         {TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0}
 set switch_width        {2     4     8     16    32    64    128}
 set switch_fingers      {1     1     1     2     4     8     16}
-set tc_width            16
+set tc_width            16.8
 set tc_length           2
 set tc_fingers          2
 

@@ -17,10 +17,10 @@ import sys
 UNIT_W         = 2.85               # a standard res_high_po width
 SEGMENT_L      = 0.52               # near the shortest that Magic's rules take, head 56%
 SEGMENTS       = 3                  # segments in series, about 0.6 kOhm a unit
-FIXED_UNITS    = 95                 # centres ss_cold and ff_hot on the trim window
+FIXED_UNITS    = 99                 # with TC_W, keeps the TC device in triode at code 127, ss, low R, 0 C
 LSB_SWITCH_W   = 128                # R_on of bit k under 1% of its segment
 SWITCH_L       = 0.15
-TC_W, TC_L     = 16, 2              # wide, so V_DS stays under half its overdrive at ss, 0 C
+TC_W, TC_L     = 16.8, 2            # wide, so V_DS stays under half its overdrive at ss, 0 C
 
 # ---------------------------------------------------------------------------
 # Drawing grid
@@ -130,7 +130,7 @@ def main():
     sheet.port("iopin.sym", PORT_X, Y0 - 180, "TOP", 1)
     sheet.wire((PORT_X, Y0 - 180), (ENTRY_X, Y0 - 180), (ENTRY_X, Y0))
     sheet.text(X0, Y0 - 170, f"{FIXED_UNITS} fixed units, the same size as the trim units, "
-               "centre ss_cold and ff_hot on the trim window")
+               "set the string's share of V_R at code 127")
     fixed = [(f"rf{index}", f"f{index}") for index in range(1, FIXED_UNITS + 1)]
     node, y = group(sheet, Y0, fixed, "TOP")
 

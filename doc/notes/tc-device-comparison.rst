@@ -144,3 +144,34 @@ drift row's figures on the extracted core are in the README.
 The kit's statement that the head has no temperature coefficient is what
 this design rests on. If silicon gives the head a coefficient of its own, the
 string's coefficient moves with it, and the datasheet carries this as a risk.
+
+5. Triode margin at the corner crossing
+---------------------------------------
+
+At ss devices with low resistors and capacitors, 0 C, 1.62 V and code 127,
+the design of section 4 left the TC device 6.66 mV short of V_GS - V_T >=
+2 V_DS. The array now has 99 fixed units and a TC device of 16.8 um by 2 um,
+with the gate still at 1.2 VREF. The fixed units lower the device's share of
+V_R at code 127 without changing the resistors that a trim selects, so they
+cost no drift, and the extra width gives the rest. The margin there is now
++3.32 mV. The design note on corner crossings (section 2.4) gives every
+size that was tried, with the drift that each choice costs.
+
+The tcblock bench with the new sizes (the command of section 4) gives the
+currents below. Every code now has four more units in series than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I(8) at 0, 27, 85 C
+     - I(119) at 0, 27, 85 C
+   * - tt
+     - 3.648, 3.632, 3.581 uA
+     - 7.146, 7.117, 7.014 uA
+   * - ss_cold
+     - 3.231, 3.219, 3.176 uA
+     - 6.307, 6.295, 6.216 uA
+   * - ff_hot
+     - 4.202, 4.182, 4.123 uA
+     - 8.249, 8.203, 8.072 uA

@@ -230,8 +230,11 @@ The array now has 99 fixed units and a TC device of 16.8 um by 2 um, and
 72,281 um^2). The nominal codes moved up by three to four. The drift runs below trimmed the extracted core
 at 27 C and 1.8 V to codes 74 (tt), 109 (ss_cold) and 26 (ff_hot), which
 leaves ten codes, or 8% of frequency, above ss_cold and eighteen codes, or
-8.1%, below ff_hot. The schematic's nominal codes were not run after the
-change.
+8.1%, below ff_hot. One trim at each corner on the schematic (``signoff sim
+signoff/bugle_tick.toml trim --corner CORNER --samples 0 --schematic -j 2``)
+ended on codes 73 (tt, +0.006%), 107 (ss_cold, -0.29%) and 24 (ff_hot,
++0.15%), so the schematic's nominal codes lie one or two codes below the
+extracted core's, against eight to fifteen before the RAMP change.
 
 The drift at each corner's worst point (85 C, 1.62 V) on the extracted core,
 from ``signoff sim signoff/bugle_tick.toml drift --corner CORNER --at temp=85

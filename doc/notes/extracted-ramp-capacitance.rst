@@ -155,4 +155,9 @@ ramp_min_mv at code 0, 0 C, 1.62 V went from -3.51 mV to -1.99 mV, and is
 -2.03 mV on the schematic), and each ramp started that far below ground.
 By the array's step of about 0.56% a code at tt, the extracted core's
 nominal code there should move down by about half a code. No trim was run
-after the change.
+on this layout alone. With the array of the design note on corner crossings
+(section 2.4) as well, one trim at each corner at 27 C and 1.8 V ended on
+codes 73 (tt), 107 (ss_cold) and 24 (ff_hot) on the schematic (``signoff
+sim signoff/bugle_tick.toml trim --corner CORNER --samples 0 --schematic -j
+2``) and on 74, 109 and 26 on the extracted core (the trims of the drift
+runs in that note).

@@ -287,7 +287,11 @@ loop phase margin on the extracted core is 62.3 deg at worst (ff_hot, 85 C,
 and the array's smallest step is 0.462 LSB at tt, 0.466 LSB at ss_cold and
 0.464 LSB at ff_hot, and 0.415 LSB at worst over ten mismatch samples at
 each corner (``signoff sim signoff/bugle_tick.toml array --corner CORNER -j
-2``).
+2``). Code 0 is now four units slower, and wake-up at ss_cold, 0 C, 1.62 V
+takes 1.373 us against 1.353 us in the CI run (``signoff sim
+signoff/bugle_tick.toml wakeup --corner ss_cold --at temp=0 --at vdd=1.62
+-j 2``). The other points of the wakeup row, and the startup, enoff, supply,
+powerdown, osc, noise and model benches, were not run after the change.
 
 3. The crossing as a project row
 --------------------------------

@@ -227,14 +227,15 @@ margin to spare.
 
 The array now has 99 fixed units and a TC device of 16.8 um by 2 um, and
 ``signoff run signoff/bt_core.toml -j 2`` ends in SIGNOFF PASS with it (area
-72,281 um^2). The nominal codes moved up by three to four. The drift runs below trimmed the extracted core
-at 27 C and 1.8 V to codes 74 (tt), 109 (ss_cold) and 26 (ff_hot), which
-leaves ten codes, or 8% of frequency, above ss_cold and eighteen codes, or
-8.1%, below ff_hot. One trim at each corner on the schematic (``signoff sim
-signoff/bugle_tick.toml trim --corner CORNER --samples 0 --schematic -j 2``)
-ended on codes 73 (tt, +0.006%), 107 (ss_cold, -0.29%) and 24 (ff_hot,
-+0.15%), so the schematic's nominal codes lie one or two codes below the
-extracted core's, against eight to fifteen before the RAMP change.
+72,281 um^2). The nominal codes moved up by three to four. The drift runs
+below trimmed the extracted core at 27 C and 1.8 V to codes 74 (tt), 109
+(ss_cold) and 26 (ff_hot), which leaves ten codes, or 8% of frequency, above
+ss_cold and eighteen codes, or 8.1%, below ff_hot. One trim at each corner
+on the schematic (``signoff sim signoff/bugle_tick.toml trim --corner CORNER
+--samples 0 --schematic -j 2``) ended on codes 73 (tt, +0.006%), 107
+(ss_cold, -0.29%) and 24 (ff_hot, +0.15%), so the schematic's nominal codes
+lie one or two codes below the extracted core's, against eight to fifteen
+before the RAMP change.
 
 The drift at each corner's worst point (85 C, 1.62 V) on the extracted core,
 from ``signoff sim signoff/bugle_tick.toml drift --corner CORNER --at temp=85
@@ -270,28 +271,28 @@ about 0.025% at tt and ss_cold, because the 1.4 fF from RST to RAMP that it
 removed pulled every ramp's start down in proportion to VDD, which raised
 the frequency at 1.62 V a little.
 
-The other rows that the change touches were run again. On the extracted
-core the tc_triode_margin row (``signoff sim signoff/bugle_tick.toml
-headroom --corner CORNER -j 2``) is 24.7 mV at worst (ss_cold, 0 C, 1.62 V),
-against 17.8 mV in the CI run, with 50.9 mV at tt and 73.4 mV at ff_hot, and
+The other rows that the change touches were run again. On the extracted core
+the tc_triode_margin row (``signoff sim signoff/bugle_tick.toml headroom
+--corner CORNER -j 2``) is 24.7 mV at worst (ss_cold, 0 C, 1.62 V), against
+17.8 mV in the CI run, with 50.9 mV at tt and 73.4 mV at ff_hot, and
 saturation is 57.7 mV at worst. Ten mismatch samples at ss_cold, 0 C, 1.62 V
 (``--samples 10``) give 12.6 to 31.6 mV, so the rule of V_GS - V_T >= 2 V_DS
 at code 127 holds in each of them. At ss_rclow it does not: ten samples
 (``signoff sim signoff/crossings/crossings.toml headroom --corner ss_rclow
 --samples 10 -j 2``) give -13.2 to +20.9 mV, four of them below zero.
-Holding all ten there would take about 17 mV more, or about 15% more
-width, whose drift cost at ss_cold is near 0.1% by the figures above (an
-estimate, not a run), so it was not done. The
-loop phase margin on the extracted core is 62.3 deg at worst (ff_hot, 85 C,
-1.98 V, ``signoff sim signoff/bugle_tick.toml loop --corner CORNER -j 2``),
-and the array's smallest step is 0.462 LSB at tt, 0.466 LSB at ss_cold and
-0.464 LSB at ff_hot, and 0.415 LSB at worst over ten mismatch samples at
-each corner (``signoff sim signoff/bugle_tick.toml array --corner CORNER -j
-2``). Code 0 is now four units slower, and wake-up at ss_cold, 0 C, 1.62 V
-takes 1.373 us against 1.353 us in the CI run (``signoff sim
-signoff/bugle_tick.toml wakeup --corner ss_cold --at temp=0 --at vdd=1.62
--j 2``). The other points of the wakeup row, and the startup, enoff, supply,
-powerdown, osc, noise and model benches, were not run after the change.
+Holding all ten there would take about 17 mV more, or about 15% more width,
+whose drift cost at ss_cold is near 0.1% by the figures above (an estimate,
+not a run), so it was not done. The loop phase margin on the extracted core
+is 62.3 deg at worst (ff_hot, 85 C, 1.98 V, ``signoff sim
+signoff/bugle_tick.toml loop --corner CORNER -j 2``), and the array's
+smallest step is 0.462 LSB at tt, 0.466 LSB at ss_cold and 0.464 LSB at
+ff_hot, and 0.415 LSB at worst over ten mismatch samples at each corner
+(``signoff sim signoff/bugle_tick.toml array --corner CORNER -j 2``). Code 0
+is now four units slower, and wake-up at ss_cold, 0 C, 1.62 V takes 1.373 us
+against 1.353 us in the CI run (``signoff sim signoff/bugle_tick.toml wakeup
+--corner ss_cold --at temp=0 --at vdd=1.62 -j 2``). The other points of the
+wakeup row, and the startup, enoff, supply, powerdown, osc, noise and model
+benches, were not run after the change.
 
 3. The crossing as a project row
 --------------------------------

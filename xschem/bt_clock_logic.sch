@@ -39,9 +39,21 @@ N 400 -160 400 -230 {}
 N 440 -160 550 -160 {}
 C {lab_pin.sym} 550 -160 0 1 {name=l22 lab=VDD}
 N 440 -130 440 -60 {}
-N 0 -420 550 -420 {}
-N 0 -270 400 -270 {}
-N 0 -230 400 -230 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -340 0 0 {name=Mext3 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -160 0 0 {name=Mextc3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 660 -370 660 -420 {}
+N 660 -340 770 -340 {}
+N 770 -340 770 -420 {}
+N 620 -340 620 -270 {}
+N 660 -310 660 -190 {}
+C {lab_wire.sym} 660 -290 0 0 {name=l319 lab=ext3}
+N 620 -160 620 -230 {}
+N 660 -160 770 -160 {}
+C {lab_pin.sym} 770 -160 0 1 {name=l322 lab=VDD}
+N 660 -130 660 -60 {}
+N 0 -420 770 -420 {}
+N 0 -270 620 -270 {}
+N 0 -230 620 -230 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 20 0 0 {name=Chold model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 20 0 0 {name=Mdump W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 20 0 0 {name=Mpark W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -125,14 +137,14 @@ C {capa.sym} 1200 630 0 0 {name=Cwire_runb m=1 value=30f footprint=1206 device="
 N 1200 580 1200 600 {}
 N 0 700 1200 700 {}
 N 1200 700 1200 660 {}
-T {reset extension, two bias units of I/4 with LV cascodes
+T {reset extension, three bias units of I/4 with LV cascodes
 HOLD charges from ground while RST is high, so the extension scales with I like the ramp
 and does not depend on the width of the CMP pulse} 200 -600 0 0 0.2 0.2 {layer=4}
 T {smallest MIM; with the device
 loads on HOLD it sets about
-3 ns at code 127, tt} 1580 70 0 0 0.2 0.2 {layer=4}
+2.2 ns at code 127, ff_hot} 1580 70 0 0 0.2 0.2 {layer=4}
 T {holds HOLD at ground between resets
-and sinks the units' I/2 there; turns on
+and sinks the units' 3I/4 there; turns on
 a delay cell after RST falls, so that
 HOLD cannot clear the latch twice} 700 130 0 0 0.2 0.2 {layer=4}
 T {keeps HOLD low while disabled} 1240 230 0 0 0.2 0.2 {layer=4}

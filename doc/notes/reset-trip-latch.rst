@@ -76,7 +76,8 @@ HOLD now sinks the units' current between resets (I/2, about 3.7 uA at code
 the divider's edges per reset, and the rows reset_release and
 reset_one_edge hold them.
 
-The runs ``signoff sim signoff/bugle_tick.toml osc --corner C`` for the
+The first latch had two units and the runs below were made with it. The
+runs ``signoff sim signoff/bugle_tick.toml osc --corner C`` for the
 three corners, on the tree of this change with the first cut of the chopped
 comparator, gave every reset one divider edge at all twelve points. RAMP at
 release was 2.94 mV at most (ff_hot, 0 C, 1.98 V). The reset lasted 5.1 to
@@ -104,3 +105,33 @@ extension's threshold stays at the inverter's share of VDD, about one half,
 because the extension that grows with VDD now offsets the kit cells' and
 the comparator's delays, which shrink with it. The comparator note gives
 the delays of both trip edges.
+
+4. Three units
+--------------
+
+With two units the extension's growth with VDD outweighed the other delays
+at 85 C, and 1.98 V became the worst drift point. After the core's change
+to 99 fixed units (``signoff sim signoff/bugle_tick.toml drift --corner C
+--at temp=85 --at vdd=V``) the figures were as below, and a third unit was
+added. HOLD then sinks 3I/4 between resets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Two units, 85 C, 1.62 / 1.98 V
+     - Three units, 85 C, 1.62 / 1.98 V
+   * - tt
+     - -1.773% / -1.917%
+     - -1.805% / -1.843%
+   * - ss_cold
+     - -1.704% / -1.628%
+     - not run
+   * - ff_hot
+     - not run / -1.953%
+     - -1.652% / -1.879%
+
+With three units, ``signoff sim signoff/bugle_tick.toml osc --corner
+ff_hot`` gave resets of 2.12 to 2.34 ns at code 127 and 4.13 to 4.73 ns at
+code 0, RAMP at release 2.02 mV at most and one divider edge for every
+reset. The whole run's figures are in the design review.

@@ -8,8 +8,9 @@ A V-to-I converter forces the 0.5 V bench reference VREF across a trimmed
 res_high_po string in series with a triode NMOS whose negative temperature
 coefficient cancels the string's. A low-voltage cascode PMOS mirror copies
 I = VREF/R onto a MIM capacitor, a comparator with VREF as its threshold trips
-at 0.5 V, a reset held while the comparator is high empties the capacitor, and
-a DFF divides by two for a 50% clock. A 7-bit code on the TRIM pins sets R,
+at 0.5 V, a latched reset empties the capacitor, and a DFF divides by two for
+the clock. The comparator is chopped on the DFF's output PH, so that its
+offset cancels over each output period and moves only the duty cycle. A 7-bit code on the TRIM pins sets R,
 from code 0 (slowest) to code 127 (fastest). In production the code is found
 by the trim search logic `bt_trim_search`, which counts the clock against a
 1 MHz reference, and a real-number model of the oscillator stands in for the
@@ -19,9 +20,10 @@ transistors in the logic's own benches. The datasheet is `doc/datasheet.rst`.
  VREF ─┬──────────────────────┬───────────────────────┐
        │ bt_vtoi              │                       │ bt_comparator       bt_clock_logic
        └─►(OTA)─► follower ─► V_R ─ bt_trim_array     └──►┌──────┐  CMP  ┌────────────────┐
-             ▲        │       │     + TC device ◄─ V_TC   │ −  + ├──────►│ RST while CMP  ├─► RST
+             ▲        │       │     + TC device ◄─ V_TC   │ −  + ├──────►│ trip latch     ├─► RST
              └── V_R ─┘       │    (TC bias amp, divider) └──────┘       │ DFF ÷2, EN latch├─► CLK_OUT
-                      │ I                                ▲               └────────────────┘
+                      │ I                                ▲  ▲ PH swaps   └───────┬────────┘
+                      │                                  │  └──── inputs ◄───────┘ PH = CLK_OUT
    bt_mirror  LV cascode PMOS ◄─ I                        │
        ├── 1·I ─► RAMP ─ bt_ramp (MIM, reset switch ◄─ RST)
        └── bias ─► OTA tails, comparator, reset extension

@@ -85,8 +85,8 @@ N 0 -60 280 -60 {}
 N 0 -180 620 -180 {}
 N 620 -180 620 -60 {}
 N 620 -60 580 -60 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 100 0 1 {name=Mloada W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 100 0 0 {name=Mloadb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 100 0 1 {name=Mloada W=3 L=1.5 nf=2 mult=1 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 100 0 0 {name=Mloadb W=3 L=1.5 nf=2 mult=1 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 320 -30 320 70 {}
 N 540 -30 540 70 {}
 N 320 40 380 40 {}
@@ -103,10 +103,10 @@ N 220 100 220 400 {}
 N 540 130 540 400 {}
 N 540 100 640 100 {}
 N 640 100 640 400 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 160 0 0 {name=Mcopya W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 160 0 0 {name=Mcopya W=1.5 L=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -60 0 1 {name=Mmirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -60 0 0 {name=Msource W=2 L=1 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=Mcopyb W=2 L=0.5 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=Mcopyb W=3 L=1.5 nf=2 mult=1 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 860 -90 860 -160 {}
 N 860 -60 750 -60 {}
 N 750 -60 750 -160 {}
@@ -139,7 +139,7 @@ N 1120 60 1540 60 {}
 N 1540 60 1540 -60 {}
 N 1360 -30 1360 60 {}
 C {lab_wire.sym} 1200 60 0 0 {name=l124 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 160 0 0 {name=Mdetload W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 160 0 0 {name=Mdetload W=1.5 L=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -60 0 0 {name=Mbufp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 N 1580 -90 1580 -160 {}
 N 1580 -60 1690 -60 {}
@@ -198,15 +198,18 @@ headroom at ss, 0 C, 1.62 V
 gate kept at 2 um^2, because a
 larger gate on RAMP changes
 its charge with temperature
-Minm matches the RAMP side} 20 -30 0 0 0.2 0.2 {layer=4}
+Minp and Minm take RAMP in turn} 20 -30 0 0 0.2 0.2 {layer=4}
 T {diode loads, lvt keeps the
 pair saturated at ff, 85 C
-1 um fingers, the unit of
-every NMOS copy} 20 130 0 0 0.2 0.2 {layer=4}
+1.5 um fingers at L=1.5 for offset,
+the unit of every NMOS copy
+W/L stays 1, because a narrower unit
+lifts da and db, and the RAMP charge
+then drifts more with temperature} 20 130 0 0 0.2 0.2 {layer=4}
 T {second stage
 Mcopya, one finger, sends half of side A into
 the PMOS mirror, the branch that stays on
-below the threshold
+below the threshold in phase 0
 Mmirror, 1 um fingers at L=1
 Msource and Mcopyb, two fingers each, put side A
 current onto OUTN and take side B current off it} 700 430 0 0 0.2 0.2 {layer=4}

@@ -381,9 +381,11 @@ slope.
 The frequency error after trim is split in the table below among the
 trim step, drift, the comparator delay and mismatch. The trim step and
 mismatch rows are frequency errors after trim, at 27 °C and 1.8 V. The
-last mismatch row is the spread of the untrimmed frequency, taken before
-trim from the first transient of each trim at code 64, which the trim
-removes. The comparator delay row is the share of the drift that the dead
+three rows taken before trim give the spread of the untrimmed frequency
+from the first transient of each trim at code 64, which the trim removes,
+and split it into the V-to-I current at code 64 from the same trim's DC
+sweep (OTA, TC bias amplifier, TC device and string) and the frequency per
+unit of that current (mirror, comparator and capacitor). The comparator delay row is the share of the drift that the dead
 time's change over supply and temperature gives at the trimmed code, from
 the drift bench's transient at each point. The total adds
 the worst trim residual of each sign to the drift of that sign. The
@@ -450,9 +452,10 @@ section 4.
 
 The total reaches past the drift row's 2% because it adds the trim residual
 at 27 °C and 1.8 V to the drift. The specification judges the two apart, in
-rows trim_accuracy and drift. Before trim, mismatch spreads the frequency by
-about 4% σ, mostly through the comparator's offset, and the trim takes it
-out within the window of codes 8 to 119.
+rows trim_accuracy and drift. The chopped comparator's offset cancels in
+the period and moves the duty cycle instead (row trim_duty), so the spread
+before trim is mostly the mirror's, and the trim takes it out within the
+window of codes 8 to 119.
 
 6. Trim procedure
 =================

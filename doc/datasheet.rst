@@ -383,9 +383,9 @@ trim step, drift, the comparator delay and mismatch. The trim step and
 mismatch rows are frequency errors after trim, at 27 °C and 1.8 V. The
 three rows taken before trim give the spread of the untrimmed frequency
 from the first transient of each trim at code 64, which the trim removes,
-and split it into the V-to-I current at code 64 from the same trim's DC
-sweep (OTA, TC bias amplifier, TC device and string) and the frequency per
-unit of that current (mirror, comparator and capacitor). The comparator delay row is the share of the drift that the dead
+and split it into the current into RAMP at code 64 from the same trim's
+DC sweep (the V-to-I converter and the mirror) and the frequency per unit
+of that current (the comparator, the capacitor and the reset). The comparator delay row is the share of the drift that the dead
 time's change over supply and temperature gives at the trimmed code, from
 the drift bench's transient at each point. The total adds
 the worst trim residual of each sign to the drift of that sign. The
@@ -454,8 +454,8 @@ The total reaches past the drift row's 2% because it adds the trim residual
 at 27 °C and 1.8 V to the drift. The specification judges the two apart, in
 rows trim_accuracy and drift. The chopped comparator's offset cancels in
 the period and moves the duty cycle instead (row trim_duty), so the spread
-before trim is mostly the mirror's, and the trim takes it out within the
-window of codes 8 to 119.
+before trim is mostly that of the current into RAMP, and the trim takes it
+out within the window of codes 8 to 119.
 
 6. Trim procedure
 =================

@@ -23,7 +23,7 @@ from . import waveform
 CORNERS      = ("tt", "ss_cold", "ff_hot")
 PROBE_CODE   = 64
 PROBE_RECORD = "osc_64_27C_1.8V.txt"
-CURRENTS     = "currents.txt"      # V-to-I current at codes 0 to 127
+CURRENTS     = "currents.txt"      # current into RAMP at codes 0 to 127
 PROBE_SKIP   = 3                # output cycles that the trim bench drops
 TRIM_VDD     = 1.8
 FIGURE       = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -242,7 +242,7 @@ def mismatch_before(run):
 
 
 def probe_current(folder):
-    """V-to-I current at the probe code, from the trim bench's DC sweep."""
+    """Current into RAMP at the probe code, from the trim bench's DC sweep."""
     current = np.abs(waveform.read_wrdata(Path(folder) / CURRENTS, ["current"])["current"])
     if len(current) != 128:
         raise MeasurementError(f"{folder}: {len(current)} currents, need one for each of 128 codes")
@@ -262,16 +262,16 @@ def _sigma_term(run, name, figure, source):
 
 
 def mismatch_current(run):
-    """Spread of the V-to-I current at the probe code (OTA, TC bias, TC device, string)."""
-    return _sigma_term(run, "V-to-I current (1 sigma)", probe_current,
+    """Spread of the current into RAMP at the probe code (V-to-I converter and mirror)."""
+    return _sigma_term(run, "ramp current (1 sigma)", probe_current,
                        f"trim bench, DC sweep of each sample at code {PROBE_CODE}")
 
 
 def mismatch_ramp(run):
-    """Spread of frequency over V-to-I current at the probe code (mirror, comparator, ramp)."""
-    return _sigma_term(run, "ramp per current (1 sigma)",
+    """Spread of frequency over ramp current at the probe code (comparator, capacitor, reset)."""
+    return _sigma_term(run, "frequency per current (1 sigma)",
                        lambda folder: probe_frequency(folder) / probe_current(folder),
-                       f"trim bench, first transient over DC current at code {PROBE_CODE}")
+                       f"trim bench, first transient over the DC sweep's current at code {PROBE_CODE}")
 
 
 def comparator_delay(run):

@@ -3,67 +3,63 @@ Mismatch budget
 
 Mismatch moves the trim code that reaches 4.000 MHz, and the trim window
 (codes 8 to 119) must hold the worst of ten samples at every corner. The
-nominal codes of ff_hot and ss_cold sit 84 codes apart, which leaves about
-12 codes on each side, about 5% of frequency at ff_hot, where a code is
-about 0.45%. The plan gives mismatch 1% sigma of frequency from every term
-together. The terms as sized now are below, each from the kit's matching
-figures or the run named beside it.
+window is centred by ratio, with about 8% of frequency from the nearest
+nominal code to either end (note "Trim window centred by ratio"). The plan
+gives mismatch 1% σ of frequency from every term together.
+
+1. Terms
+--------
+
+The comparator is chopped on PH, so its offset lengthens one ramp of an
+output period and shortens the other. The frequency keeps only the mean of
+the two phases' trip points, and the duty cycle carries the offset. The
+other terms set the current into RAMP. The table below gives each term as
+measured in this step. The comparator's figures are from the comparator
+bench with 20 samples at tt (``signoff sim signoff/bugle_tick.toml
+comparator --corner tt --samples 20``, note "Comparator offset, supply and
+temperature"). The others are from the ten mismatch samples of each corner
+in the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit
+2686b4d, read from each trim's DC sweep of the current into RAMP and its
+first transient, both at code 64 (python/bugle_tick/budget.py).
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Sizing
-     - Sigma of frequency
-     - Source
-   * - Comparator, whole input-referred offset
-     - pfet_01v8_lvt pair W=4 L=0.5, lvt loads and copies of 1 um fingers
-     - 4.4% (22.1 mV)
-     - comparator bench, 20 samples at tt (the note on the comparator's
-       offset)
-   * - Mirror ratio, input to RAMP
-     - four pfet_01v8_lvt units W=5 L=4 a side
-     - about 1.9%
-     - the kit's 10.9 mV um for pfet_01v8_lvt, design review DR-9
-   * - OTA offset
-     - pfet_01v8 pair W=160 L=0.35
-     - about 0.2% (1.1 mV)
-     - the kit's 5.9 mV um for pfet_01v8
-   * - TC-bias amplifier offset
-     - pfet_01v8 pair W=80 L=0.35
-     - under 0.1%
-     - 1.6 mV on V_TC, with the TC device near 5% of R
-   * - TC device and string
-     - W=16 L=2, 222 units of three segments
-     - about 0.1%
-     - the kit's head and body coefficients
-   * - Sum
+     - σ, tt / ss_cold / ff_hot
+   * - Comparator offset, each phase
+     - pfet_01v8_lvt pair W=4 L=0.5, NMOS loads and copies of 1.5 um
+       fingers at L=1.5
+     - 14.74 mV (phase 0), 14.75 mV (phase 1), tt only
+   * - Comparator offset left in the period (mean of the phases)
+     - chopped on PH
+     - 0.011 mV, about 0.002% of frequency, tt only
+   * - Current into RAMP (OTA, TC bias amplifier, TC device, string and
+       mirror)
+     - mirror units W=5 L=4, OTA pair W=160 L=0.35, TC device 16.8/2
+     - 0.955% / 1.064% / 0.854%
+   * - Frequency per unit of that current (comparator, capacitor, reset)
+     - as above
+     - 0.108% / 0.112% / 0.108%
+   * - Frequency before trim, whole
      -
-     - about 4.8%
-     -
+     - 0.928% / 1.030% / 0.837%
 
-The budget of 1% sigma is missed by the comparator, and its offset is fixed
-at 27 C by the trim but not inside the window. The attempts on it are
-recorded in the note on the comparator's offset (a threshold replica in the
-second stage, five input stages tried in block runs, a larger second stage).
-One attempt on the mirror was made as well: input and RAMP units of W=10
-L=8 (80 um^2, about 1% sigma of ratio). It left the comparator's and the
-logic's W=5 L=4 bias units about 10% above their share of current, and the
-comparator's tail cascode then missed the saturation row at ss_cold (22 mV
-at 0 C, 1.62 V), so the units were returned to W=5 L=4.
+The whole spread is now about 1% σ, against 3.8% to 4.1% before the
+chopper (clean-clone CI run of 2026-12-25 started 15:50 UTC), and nearly all
+of it is the current into RAMP. The run does not split that current between
+the V-to-I converter and the mirror. The kit's matching figures put the
+mirror's ratio near 1.9% σ (design review DR-9), which is more than the
+whole measured spread, so that estimate was pessimistic for these ten
+draws. The ten samples trimmed to codes 73 to 78 at tt, 107 to 111 at
+ss_cold and 24 to 31 at ff_hot in that run, against nominal codes of 76,
+110 and 29.
 
-The fix that remains is to chop the comparator by the divider's phase, so
-that its offset cancels over the two ramps of one output period, as the
-comparator note proposes. The mismatch figures of trim_code and trim_reached
-over ten samples at each corner are in the README's results.
+2. Duty cycle
+-------------
 
-On the extracted core
----------------------
-
-In the whole run of 2026-12-24 started 17:37 UTC, with bt_core on its
-extracted netlist, the thirty mismatch trims landed on codes 99 to 113
-(ss_cold), 64 to 82 (tt) and 15 to 39 (ff_hot), all inside the window, and
-within -0.39% and +0.39% of 4.000 MHz. The extracted core holds one device a
-finger, so its mismatch draws are not those of the schematic run, where
-ff_hot's sample 1 needed code 1; these thirty draws fell inside the window,
-but the budget of 1% sigma is still not met by the comparator's offset.
+The offset moves the duty cycle by about 50·V_os/VREF points, 1.5 points
+σ at 14.75 mV. The row trim_duty holds 45% to 55% in every mismatch sample
+from the trim's final transient. In the run named above the thirty samples
+gave 48.80% to 52.14%.

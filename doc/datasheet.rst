@@ -51,11 +51,11 @@ The blocks are listed in the table below.
        bias amplifier for the TC device's gate, start-up and power-down clamps
      - drawn (in bt_core)
    * - bt_trim_array
-     - 127 trim units and 95 fixed units of res_high_po, one nfet_01v8 switch
-       a bit, the triode TC device (nfet_01v8_lvt 16/2)
+     - 127 trim units and 99 fixed units of res_high_po, one nfet_01v8 switch
+       a bit, the triode TC device (nfet_01v8_lvt 16.8/2)
      - drawn (in bt_core)
    * - bt_ramp
-     - 23.3 um square cap_mim_m3_1 and its NMOS reset switch
+     - 23.95 um square cap_mim_m3_1 and its NMOS reset switch
      - drawn (in bt_core)
    * - bt_mirror
      - pfet_01v8_lvt low-voltage cascode mirror and its cascode bias
@@ -176,106 +176,106 @@ goals and gate nothing.
      - Status
    * - trim_accuracy
      - -0.5 to 0.5
-     - -0.1656 to 0.327
-     - 0.173
+     - -0.154 to 0.3617
+     - 0.1383
      - %
      - extracted core
      - met
    * - trim_code
      - 8 to 119
-     - 16 to 113
-     - 6
+     - 24 to 111
+     - 8
      -
      - extracted core
      - met
    * - trim_reached
      - -0.5 to 0.5
-     - -0.3237 to 0.3659
-     - 0.1341
+     - -0.357 to 0.3019
+     - 0.143
      - %
      - extracted core
      - met
    * - trim_monotonic
      - ≥ 0.1
-     - 0.45158 to 0.45801
-     - 0.35158
+     - 0.461272 to 0.465535
+     - 0.361272
      - LSB
      - extracted core
      - met
    * - saturation
      - ≥ 50
-     - 57.8402 to 78.0424
-     - 7.8402
+     - 57.6907 to 77.3769
+     - 7.6907
      - mV
      - extracted core
      - met
    * - drift
      - -2 to 2
-     - -1.7772 to 0.6729
-     - 0.2228
+     - -1.915 to 0.7472
+     - 0.085
      - %
      - extracted core
      - met
    * - wakeup
      - ≤ 2
-     - 0.4184 to 1.3526
-     - 0.6474
+     - 0.4272 to 1.3705
+     - 0.6295
      - us
      - extracted core
      - met
    * - supply_current
      - ≤ 70
-     - 60.726
-     - 9.274
+     - 61.3911
+     - 8.6089
      - uA
      - extracted core
      - met
    * - powerdown_current
      - ≤ 100
-     - 2.52537 to 68.1713
-     - 31.8287
+     - 2.58628 to 68.0631
+     - 31.9369
      - nA
      - extracted core
      - met
    * - loop_phase_margin
      - ≥ 55
-     - 62.3424 to 69.5556
-     - 7.34245
+     - 62.3109 to 69.42
+     - 7.31095
      - deg
      - extracted core
      - met
    * - clock_typical
      - -0.5 to 0.5
-     - -0.1656
-     - 0.3344
+     - -0.154
+     - 0.346
      - %
      - extracted core
      - met
    * - clock_duty
      - 45 to 55
-     - 49.999 to 50.06
-     - 4.94
+     - 50.064 to 50.805
+     - 4.195
      - %
      - extracted core
      - met
    * - startup
      - ≤ 2
-     - 0.2079 to 0.5612
-     - 1.4388
+     - 0.2747 to 0.5849
+     - 1.4151
      - us
      - extracted core
      - met
    * - model_agreement
      - -1 to 1
-     - -0.1547 to -0.0734
-     - 0.8453
+     - -0.0797 to -0.0688
+     - 0.9203
      - %
      - model against extracted core
      - met
    * - model_trim_search
      - -0.5 to 0.5
-     - -0.0878 to 0.2126
-     - 0.2874
+     - -0.2676 to 0.0998
+     - 0.2324
      - %
      - model
      - met
@@ -309,36 +309,36 @@ goals and gate nothing.
      - met
    * - jitter
      - ≤ 0.05
-     - 0.07136 to 0.08687
-     - -0.03687
+     - 0.06982 to 0.08388
+     - -0.03388
      - %
      - extracted core
      - stretch: missed
    * - drift_stretch
      - -1 to 1
-     - -1.7772 to 0.6729
-     - -0.7772
+     - -1.915 to 0.7472
+     - -0.915
      - %
      - extracted core
      - stretch: missed
    * - startup_clock
      - ≤ 2
-     - 0.2079 to 0.5612
-     - 1.4388
+     - 0.2747 to 0.5849
+     - 1.4151
      - us
      - extracted core
      - met
    * - last_pulse
      - ≥ 95
-     - 99.996 to 100.19
-     - 4.996
+     - 99.867 to 100.083
+     - 4.867
      - %
      - extracted core
      - met
    * - clock_logic_last_pulse
      - ≥ 95
-     - 99.999 to 100
-     - 4.999
+     - 100
+     - 5
      - %
      - extracted core
      - met
@@ -349,22 +349,43 @@ goals and gate nothing.
      -
      - extracted core
      - met
+   * - trim_duty
+     - 45 to 55
+     - 48.801 to 52.141
+     - 2.859
+     - %
+     - extracted core
+     - met
+   * - reset_release
+     - ≤ 5
+     - 0.7704 to 2.0176
+     - 2.9824
+     - mV
+     - extracted core
+     - met
+   * - reset_one_edge
+     - ≤ 0
+     - 0
+     - 0
+     -
+     - extracted core
+     - met
    * - trim_monotonic_mismatch
      - ≥ 0.1
-     - 0.432875 to 0.457084
-     - 0.332875
+     - 0.420076 to 0.468467
+     - 0.320076
      - LSB
      - extracted core
      - met
    * - tc_triode_margin
      - ≥ 0
-     - 17.7786 to 140.941
-     - 17.7786
+     - 24.7256 to 146.043
+     - 24.7256
      - mV
      - extracted core
      - met
 
-Figures from the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561.
+Figures from the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d.
 
 .. end of results table
 
@@ -407,45 +428,59 @@ section 4.
      - Source
    * - trim step
      - after trim
-     - -0.166
-     - +0.327
-     - -0.010
-     - +0.327
-     - trim bench, row trim_accuracy, the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561
+     - -0.154
+     - +0.362
+     - +0.073
+     - +0.362
+     - trim bench, row trim_accuracy, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
    * - mismatch
      - after trim
-     - -0.324 to +0.141
-     - -0.255 to +0.366
-     - -0.230 to +0.227
-     - +0.366
-     - trim bench, row trim_reached, the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561
+     - -0.205 to +0.302
+     - -0.357 to +0.154
+     - -0.253 to +0.102
+     - -0.357
+     - trim bench, row trim_reached, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
    * - drift
      - after trim
-     - -1.776 to +0.673
-     - -1.777 to +0.529
-     - -1.495 to +0.607
-     - -1.777
-     - drift bench, row drift, the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561
+     - -1.914 to +0.686
+     - -1.828 to +0.549
+     - -1.915 to +0.747
+     - -1.915
+     - drift bench, row drift, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
    * - comparator delay and reset
      - after trim, share of drift
-     - -0.091 to +0.134
-     - -0.149 to +0.176
-     - -0.073 to +0.129
-     - +0.176
-     - drift bench, dead time at the trimmed code over the four points, the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561
+     - -0.315 to +0.304
+     - -0.285 to +0.411
+     - -0.217 to +0.281
+     - +0.411
+     - drift bench, dead time at the trimmed code over the four points, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
    * - mismatch (1 sigma)
      - before trim
-     - ±3.957
-     - ±3.845
-     - ±4.097
-     - +4.097
-     - trim bench, first transient at code 64 of each sample, the clean-clone CI run of 2026-12-25 started 15:50 UTC on commit db50561
+     - ±0.928
+     - ±1.030
+     - ±0.837
+     - +1.030
+     - trim bench, first transient at code 64 of each sample, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
+   * - ramp current (1 sigma)
+     - before trim
+     - ±0.955
+     - ±1.064
+     - ±0.854
+     - +1.064
+     - trim bench, DC sweep of each sample at code 64, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
+   * - frequency per current (1 sigma)
+     - before trim
+     - ±0.108
+     - ±0.112
+     - ±0.108
+     - +0.112
+     - trim bench, first transient over the DC sweep's current at code 64, the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
    * - total after trim
      - trim step or mismatch, plus drift
      -
      -
      -
-     - -2.101 to +1.039
+     - -2.272 to +1.109
      - sum of the worst of each sign
 
 .. end of error budget
@@ -561,11 +596,12 @@ The core bt_core (bt_vtoi, bt_trim_array and bt_ramp) is drawn by a Magic
 script with the kit's device generators and signed off in its own
 configuration, which requires zero DRC errors, an LVS match and a
 monotonic current over all 128 codes on the extracted netlist. The trim
-units sit in 14 rows of 16 with a dummy at each row end. Each bit's units
+units sit in 15 rows of 16 with a dummy at each row end. Each bit's units
 are spread over the array and bits 6 to 1 are in common centroid. The
-input pairs are drawn ABBA with dummies. The timing capacitor is 23.3 um
-square so that, with the capacitance that Magic extracts on RAMP, the ramp
-sees the capacitance that the trim window was centred on.
+input pairs are drawn ABBA with dummies. The timing capacitor is 23.95 um
+square. Its top plate is contacted on a narrow strip and strapped once to
+the reset switch above it, so that RAMP's wiring adds 8.8 fF and the
+schematic holds 99.2% of the drawn core's RAMP capacitance.
 
 .. figure:: bt_core_layout.png
    :width: 60%

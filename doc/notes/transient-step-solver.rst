@@ -739,3 +739,52 @@ What is left is spread over transients that the rows need: enoff's five
 judged wakes at twelve points (48.4), array's ff_hot mismatch sweeps,
 whose working point the OTA's tail bias leaves poorly set (section 7.4),
 startup's supply ramps (29.1) and wakeup's codes 0 and 127 (27.7).
+
+7.10 The run after the chopped comparator
+'''''''''''''''''''''''''''''''''''''''''
+
+The clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 2686b4d
+(``bash .ci/run`` with an empty HOME, CI=true) took 55 minutes, with the
+bugle_tick spec rows at 40.9 minutes and its three planted faults at 10.6
+minutes. ``make core-minutes`` on its build folder gave 349.0 core-minutes.
+The benches are the same as in the run of section 7.8. The design's change
+in this step (chopped comparator, trip latch, three rows more) moved them
+as below, in core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - 15:50 UTC run
+     - 21:02 UTC run
+   * - trim
+     - 61.4
+     - 62.8
+   * - enoff
+     - 48.4
+     - 55.8
+   * - array
+     - 42.9
+     - 41.5
+   * - startup
+     - 29.1
+     - 31.0
+   * - drift
+     - 28.2
+     - 30.6
+   * - wakeup
+     - 27.7
+     - 29.6
+   * - model
+     - 21.5
+     - 25.1
+   * - osc
+     - 20.0
+     - 19.6
+   * - all
+     - 332.7
+     - 349.0
+
+whole_run_time stays pending with these figures. The new rows trim_duty,
+reset_release and reset_one_edge read the trim and osc benches' own
+transients and add no run.

@@ -72,3 +72,32 @@ count of 99 leaves the two ends within 0.64 points, less than one code. At
 the mirror's 1.9% σ each end is about 4.2 σ from the nearest nominal code.
 The mismatch runs of trim_code and trim_reached, on the schematic and on the
 extracted core, are in the design review.
+
+4. Mismatch runs
+----------------
+
+The table below gives the mismatch samples of both netlists with the final
+comparator. The extracted figures are from the clean-clone CI run of
+2026-12-25 started 21:02 UTC on commit 2686b4d. The schematic figures are
+from one run of ``signoff sim signoff/bugle_tick.toml trim --schematic
+--samples 10`` on the same circuits (commit 32a7ef0), which started at
+21:58 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, nominal and samples
+     - Schematic, nominal and samples
+   * - ff_hot
+     - 29; 24 to 31
+     - 27; 22 to 27
+   * - tt
+     - 76; 73 to 78
+     - 75; 71 to 75
+   * - ss_cold
+     - 110; 107 to 111
+     - 108; 105 to 109
+
+Every sample reached 4.000 MHz within 0.36% on both netlists, and the
+duty cycle of the final transient stayed within 48.75% and 52.14%.

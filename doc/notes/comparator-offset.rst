@@ -328,5 +328,12 @@ every point. From 1.62 to 1.98 V the delay of phase 0 falls by 0.25 to
 0.41 ns at every point, and that of phase 1 changes by -0.10 to +0.27 ns,
 rising at 85 C. The sizes trade offset against delay (section 4.4), and no
 sizing tried here met 15 mV sigma with less delay. The osc, drift and trim
-benches were not run with this comparator, because the top level and the
-clock logic take PH in a change made in parallel.
+benches were not run with this comparator in the block runs above, because
+the top level and the clock logic took PH in a change made in parallel.
+
+In the whole oscillator, the clean-clone CI run of 2026-12-25 started 21:02
+UTC on commit 2686b4d gave a duty cycle of 48.80% to 52.14% over the thirty
+mismatch trims (row trim_duty) and 50.06% to 50.81% at codes 0 and 127 on
+the nominal draw (row clock_duty). The longer delay costs drift at 85 C:
+tt at 85 C, 1.62 V went from -1.78% to -1.89% in that run, and it stays
+in the pending list as drift_margin_tt_85c_1v62.

@@ -334,6 +334,8 @@ the top level and the clock logic took PH in a change made in parallel.
 In the whole oscillator, the clean-clone CI run of 2026-12-25 started 21:02
 UTC on commit 2686b4d gave a duty cycle of 48.80% to 52.14% over the thirty
 mismatch trims (row trim_duty) and 50.06% to 50.81% at codes 0 and 127 on
-the nominal draw (row clock_duty). The longer delay costs drift at 85 C:
-tt at 85 C, 1.62 V went from -1.78% to -1.89% in that run, and it stays
-in the pending list as drift_margin_tt_85c_1v62.
+the nominal draw (row clock_duty). The longer delay costs drift at 85 C.
+``signoff sim signoff/bugle_tick.toml drift --corner tt --at temp=85 --at
+vdd=1.62`` gave -1.805% with the first cut's sizes and -1.893% with these,
+which the CI run repeats (-1.893%, against -1.777% before this step). The
+lost margin stays in the pending list as drift_margin_tt_85c_1v62.

@@ -597,10 +597,11 @@ named in section 1 unless a status names another run.
        reset is a trip latch that CMP sets (nand3b_4) and the extension
        clears (nand2_1). HOLD charges from ground through three bias units
        of I/4 while RST is high, and the dump turns on through
-       dlygate4sd1_1 and nor2_1 only after RST has fallen. This is needed
-       because with the chopper the extension had followed CMP's width, a
-       second CMP pulse inside the reset emptied HOLD again, and a runt
-       reset clocked the divider twice (note "Reset after a chopped trip").
+       dlygate4sd1_1 and nor2_1 only after RST has fallen. This guards
+       against three failures seen with the chopper: the extension followed
+       CMP's width, a second CMP pulse inside the reset emptied HOLD again,
+       and a runt reset clocked the divider twice (note "Reset after a
+       chopped trip").
      - trim_duty (new row, the trim bench's final transient, ten samples at
        every corner, 45 to 55%), clock_duty, reset_release and
        reset_one_edge (new rows on the osc bench), comparator bench with 20
@@ -639,8 +640,12 @@ named in section 1 unless a status names another run.
        (ss_cold), the thirty samples on codes 24 to 111, trim_reached
        -0.357% at worst (ss_cold sample 5). By the note's definition, from
        the nominal trims' DC sweeps, ff_hot lies 9.25% above code 8 and
-       ss_cold 7.73% below code 119. Schematic: the run had not ended
-       when this status was written, so its figures are not read here
+       ss_cold 7.73% below code 119. Schematic, met: nominal codes 27,
+       75 and 108, samples on codes 22 to 109, trim_reached -0.356% at
+       worst (ss_cold sample 8), trim_duty 48.75% to 51.50%. These come
+       from one run of the command above, started 21:58 UTC after the CI
+       run on the same circuits (commit 32a7ef0), whose DC sweeps put
+       ff_hot 8.39% above code 8 and ss_cold 9.48% below code 119
    * - B-4
      - From 1.62 to 1.98 V the frequency rose 0.4 to 0.8% at 0 C, over the
        0.5% that the supply terms are given, and drift at tt, 85 C, 1.62 V
@@ -651,13 +656,14 @@ named in section 1 unless a status names another run.
        "Reset after a chopped trip").
      - drift at both supplies; the osc bench's frequency and dead time at
        both supplies
-     - drift met, margin not kept. At 85 C, 1.62 / 1.98 V drift is
+     - open, on the pending list (drift_margin_tt_85c_1v62): drift met,
+       margin not kept. At 85 C, 1.62 / 1.98 V drift is
        -1.893% / -1.914% at tt, -1.828% / -1.637% at ss_cold and
        -1.710% / -1.915% at ff_hot. At tt, 85 C, 1.62 V it is 0.11 points
        further from zero than the -1.78% before this step. The osc bench's
        frequency moves -0.230% to +0.519% from 1.62 to 1.98 V, over 0.5%
-       only at ss_cold, 0 C, code 127. Neither the margin nor the 0.5% of
-       the supply terms is a row
+       only at ss_cold, 0 C, code 127. The 0.5% of the supply terms is not
+       a row
    * - B-5
      - The TC device's triode margin was −6.66 mV at ss with low resistors
        and capacitors, 0 C, 1.62 V, code 127.
@@ -739,8 +745,8 @@ given in the table below.
        wiring is kept local (B-3).
      - trim_code and trim_reached with ten samples at every corner, on the
        extracted core in CI and on the schematic in one recorded run
-     - extracted core met (B-3). Schematic: not read, the run had not
-       ended (B-3)
+     - met on both netlists: codes 24 to 111 on the extracted core and 22
+       to 109 on the schematic, every sample within 0.36% (B-3)
    * - B-R4
      - minor
      - The W=4 L=0.5 pfet_01v8_lvt pair alone is about 14 mV σ by the
@@ -767,6 +773,7 @@ given in the table below.
        section 4).
      - drift at 1.62 and 1.98 V at every corner; the osc bench's dead time
        at both supplies
-     - drift met, margin not kept: -1.893% at tt, 85 C, 1.62 V and -1.915%
+     - open, on the pending list (drift_margin_tt_85c_1v62): drift met,
+       margin not kept, -1.893% at tt, 85 C, 1.62 V and -1.915%
        at worst (ff_hot, 85 C, 1.98 V); dead time 6.16 to 16.31 ns at
        1.62 V and 6.13 to 16.57 ns at 1.98 V (B-4)

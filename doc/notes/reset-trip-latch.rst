@@ -4,7 +4,7 @@ Reset after a chopped trip
 The reset pulse RST comes from a trip latch in bt_clock_logic. CMP sets it
 (sky130_fd_sc_hd__nand3b_4, which also drives the ramp switch), and the
 extension clears it (nand2_1). While RST is high, HOLD charges from ground
-through two bias units of I/4 with their cascodes, so the extension scales
+through three bias units of I/4 with their cascodes, so the extension scales
 with I as the ramp does. When HOLD crosses the threshold of its inverter,
 about half of VDD, the latch clears and RST falls. HOLD is held at ground
 between resets by the dump, which turns on through a delay cell and a NOR

@@ -99,8 +99,9 @@ output is unknown after reset, and the stock OpenROAD flow routes it with no
 violation and 0.098 ns of hold slack at worst. The planted faults
 enable_bypasses_latch, logic_window_255 and ramp_mirror_unit are each caught
 by their rows. The stretch rows jitter and drift_stretch miss their goals and
-stand in the pending list, as do the comparator's delay and the drift margin
-at tt, 85 C, 1.62 V that this step lost. The datasheet, `doc/datasheet.rst`,
+stand in the pending list, as do the comparator's delay, the drift margin
+at tt, 85 C, 1.62 V that this step lost and the supply term at ss_cold, 0 C,
+code 127 (+0.519% from 1.62 to 1.98 V against 0.5%). The datasheet, `doc/datasheet.rst`,
 gives every row with its margin, the error budget and the curves from the
 same run.
 

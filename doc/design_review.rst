@@ -662,8 +662,8 @@ named in section 1 unless a status names another run.
        -1.710% / -1.915% at ff_hot. At tt, 85 C, 1.62 V it is 0.11 points
        further from zero than the -1.78% before this step. The osc bench's
        frequency moves -0.230% to +0.519% from 1.62 to 1.98 V, over 0.5%
-       only at ss_cold, 0 C, code 127. The 0.5% of the supply terms is not
-       a row
+       only at ss_cold, 0 C, code 127 (pending row supply_terms_ss_cold_0c).
+       The 0.5% of the supply terms is not a row
    * - B-5
      - The TC device's triode margin was −6.66 mV at ss with low resistors
        and capacitors, 0 C, 1.62 V, code 127.

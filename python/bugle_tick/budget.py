@@ -227,28 +227,6 @@ def probe_frequency(folder):
     return waveform.frequency(data["time"], data["v(clk)"], TRIM_VDD / 2, skip=PROBE_SKIP)
 
 
-def mismatch_before(run):
-    """Spread of the untrimmed frequency over the samples, as sigma about the mean."""
-    per_corner = {}
-    for corner in CORNERS:
-        frequencies = np.array([probe_frequency(folder) for folder in run.sample_folders("trim", corner)])
-        if len(frequencies) < 2:
-            raise MeasurementError(f"fewer than two samples at {corner}")
-        sigma = float(np.std(frequencies, ddof=1) / np.mean(frequencies) * 100)
-        per_corner[corner] = (-sigma, sigma)
-    sigma = _spread(per_corner)[1]
-    return Term("mismatch (1 sigma)", "before trim", -sigma, sigma, per_corner,
-                f"trim bench, first transient at code {PROBE_CODE} of each sample, {run.name}")
-
-
-def probe_current(folder):
-    """Current into RAMP at the probe code, from the trim bench's DC sweep."""
-    current = np.abs(waveform.read_wrdata(Path(folder) / CURRENTS, ["current"])["current"])
-    if len(current) != 128:
-        raise MeasurementError(f"{folder}: {len(current)} currents, need one for each of 128 codes")
-    return float(current[PROBE_CODE])
-
-
 def _sigma_term(run, name, figure, source):
     per_corner = {}
     for corner in CORNERS:
@@ -259,6 +237,20 @@ def _sigma_term(run, name, figure, source):
         per_corner[corner] = (-sigma, sigma)
     sigma = _spread(per_corner)[1]
     return Term(name, "before trim", -sigma, sigma, per_corner, f"{source}, {run.name}")
+
+
+def mismatch_before(run):
+    """Spread of the untrimmed frequency over the samples, as sigma about the mean."""
+    return _sigma_term(run, "mismatch (1 sigma)", probe_frequency,
+                       f"trim bench, first transient at code {PROBE_CODE} of each sample")
+
+
+def probe_current(folder):
+    """Current into RAMP at the probe code, from the trim bench's DC sweep."""
+    current = np.abs(waveform.read_wrdata(Path(folder) / CURRENTS, ["current"])["current"])
+    if len(current) != 128:
+        raise MeasurementError(f"{folder}: {len(current)} currents, need one for each of 128 codes")
+    return float(current[PROBE_CODE])
 
 
 def mismatch_current(run):

@@ -257,7 +257,6 @@ def ramp_minimum(time, ramp, skip=0):
     return float(np.mean(minima))
 
 
-
 def resets(time, reset, clock, ramp, level, skip=0):
     """(width, ramp at release, clock edges) of each reset pulse after skip.
 
@@ -265,7 +264,8 @@ def resets(time, reset, clock, ramp, level, skip=0):
     rise, so the last whole pulse, which has no next rise, is left out.
     """
     starts, widths = high_pulses(time, reset, level)
-    starts, widths = starts[_count(skip):], widths[_count(skip):]
+    skip = _count(skip)
+    starts, widths = starts[skip:], widths[skip:]
     if len(starts) < 2:
         raise MeasurementError(f"{len(starts)} reset pulses after skipping {skip}, need 2")
 
@@ -274,6 +274,7 @@ def resets(time, reset, clock, ramp, level, skip=0):
     counts = np.diff(np.searchsorted(edges, starts, side="left"))
     release = starts[:-1] + widths[:-1]
     return widths[:-1], np.interp(release, *_trace(time, ramp)), counts
+
 
 # ---------------------------------------------------------------------------
 # Start-up figures

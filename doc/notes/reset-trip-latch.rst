@@ -58,7 +58,12 @@ comparator's output move part way and back, so CMP pulses a second time
 inside the reset at some points (1.0 to 1.6 ns after the trip at tt, 85 C,
 1.62 V, code 127), and each such pulse emptied HOLD again.
 
-In the first latch, HOLD's dump followed NOT RST. The dump empties HOLD in
+A first latch drove HOLD's dump from the latch's own clear node. That node
+rose slowly as HOLD crossed the threshold, so the dump turned on before the
+latch flipped. HOLD then relaxed up and down around the threshold with RST
+held high, and the oscillator stopped after enable (osc deck of the run
+folder at tt, 85 C, run by hand with that netlist). In the next latch,
+HOLD's dump followed NOT RST. The dump empties HOLD in
 about 20 ps, so the latch's clear input could return high while RST was
 still half way down, and the latch set again for a runt that clocked the
 divider.

@@ -104,7 +104,8 @@ The top cell ``bugle_tick`` has the ports below.
    * - CLK_OUT
      - output
      - 4.000 MHz after trim, 50% duty, low while disabled. The last pulse is
-       whole when EN falls.
+       whole when EN falls, except when EN falls just before a rising edge
+       of CLK_OUT, which can leave a runt pulse.
 
 3. Operating conditions
 =======================
@@ -389,6 +390,13 @@ Figures from the clean-clone CI run of 2026-12-25 started 21:02 UTC on commit 26
 
 .. end of results table
 
+Rows startup and startup_clock ramp VDD from 0 V in 10 us with EN tied high
+and are timed from the end of the ramp. With EN tied high and a supply ramp
+of 1 us or faster, the clock at ss_cold settles later than the 2 us of row
+startup_clock. Row last_pulse steps EN low at 0.1, 0.3, 0.5, 0.7 and 0.9 of
+a period after a rise of CLK_OUT, so it does not judge the runt pulse of
+section 2.
+
 The cycle jitter row is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices make no noise in a transient. The
 noise bench integrates the current noise of the V-to-I converter and
@@ -532,8 +540,8 @@ The search counts both edges of CLK_OUT over 256 cycles of clk_ref, which is
 2048 at 4.000 MHz, so one count is 0.05% of frequency. It sets the seven
 bits from TRIM6 down and keeps a bit while the count stays at or below
 2048. It then counts the final code and its upper neighbour and keeps the
-nearer, which holds the error within half the largest step (0.75% at code
-119). The count crosses from the oscillator's clock domain to the
+nearer, which holds the error within half the step between them plus one
+count. The count crosses from the oscillator's clock domain to the
 reference's through a synchroniser with a handshake. A fail leaves the
 trim code at the range end that was reached. The code found is then
 written to the TRIM pins. The logic waits 4 us after each code change

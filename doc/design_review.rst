@@ -71,8 +71,8 @@ document gives them as figures of the extracted core.
      - model_trim_search at ss_cold, and a logic_bench case with a 0.75% step
        near code 119
      - met: model_trim_search -0.268% at worst (ss_cold, code 109), and
-       logic_bench passes ten of ten cases, two of them with a 0.75% step
-       from code 119 to 120
+       logic_bench passes ten of ten cases, two of them on a model with a
+       0.75% step from code 119 to 120
    * - DR-3
      - serious
      - A replica diode gives the TC device a positive coefficient, which adds
@@ -219,14 +219,15 @@ until the core was drawn.
        until RST has fallen (note "Reset after a chopped trip").
      - startup, timed to a settled CLK_OUT period and not only to a settled
        core current
-     - met: startup_clock 0.585 us at worst (ss_cold, 0 C, 1.62 V), RAMP
-       starting at 0.8 V
+     - met: startup_clock 0.585 us at worst (ss_cold, 0 C, 1.62 V) after
+       a 10 us supply ramp with EN tied high, RAMP starting at 0.8 V
    * - SR-2
      - EN falling just after CLK_OUT rises cuts the high phase to a runt
        pulse.
      - EN passes through a latch that is transparent only while CLK_OUT is
-       low, and the oscillator stays powered until the latch clears, so the
-       last pulse is whole.
+       low, and the oscillator stays powered until the latch clears, so a
+       fall after a rise leaves the last pulse whole. A fall just before a
+       rise can still leave a runt pulse.
      - a bench that steps EN low at several phases of CLK_OUT and reports the
        shortest last pulse
      - met: last_pulse 99.867% at worst (ss_cold, 0 C, 1.98 V) and no pulse

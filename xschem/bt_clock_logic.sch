@@ -161,8 +161,8 @@ T {divide by two, clocked by RST rather than CMP
 because RST has a guaranteed minimum width
 and kit-cell edges, drive for the CLK_OUT load} 2240 70 0 0 0.2 0.2 {layer=4}
 T {enable gating, minimum latch, light load
-EN passes only while CLK_OUT is low, so the
-last CLK_OUT pulse is never cut short} 200 360 0 0 0.2 0.2 {layer=4}
+EN passes only while CLK_OUT is low, but a fall
+just before a CLK_OUT rise can leave a runt pulse} 200 360 0 0 0.2 0.2 {layer=4}
 T {drives RUN to every block} 780 360 0 0 0.2 0.2 {layer=4}
 T {drives RUN_B to every block} 780 620 0 0 0.2 0.2 {layer=4}
 T {wire load, CMP from the comparator} 40 230 0 0 0.2 0.2 {layer=4}

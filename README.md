@@ -98,12 +98,14 @@ model and its fit"). The search's own testbench passes its ten cases, no
 output is unknown after reset, and the stock OpenROAD flow routes it with no
 violation and 0.098 ns of hold slack at worst. The planted faults
 enable_bypasses_latch, logic_window_255 and ramp_mirror_unit are each caught
-by their rows. The stretch rows jitter and drift_stretch miss their goals and
-stand in the pending list, as do the comparator's delay, the drift margin
-at tt, 85 C, 1.62 V that this step lost and the supply term at ss_cold, 0 C,
-code 127 (+0.519% from 1.62 to 1.98 V against 0.5%). The datasheet, `doc/datasheet.rst`,
-gives every row with its margin, the error budget and the curves from the
-same run.
+by their rows. The start-up rows ramp the supply from 0 V in 10 us with EN
+tied high. With EN tied high and a ramp of 1 us or faster, the clock at
+ss_cold settles later than the 2 us of row startup_clock. The stretch rows
+jitter and drift_stretch miss their goals and stand in the pending list, as do
+the comparator's delay, the drift margin at tt, 85 C, 1.62 V that this step
+lost and the supply term at ss_cold, 0 C, code 127 (+0.519% from 1.62 to
+1.98 V against 0.5%). The datasheet, `doc/datasheet.rst`, gives every row with its
+margin, the error budget and the curves from the same run.
 
 ## 2. Ports
 
@@ -116,7 +118,7 @@ The top cell `bugle_tick` has the ports below.
 | VREF      | input     | 0.5 V from the bench, gate load only |
 | EN        | input     | high runs the oscillator; low powers it down once CLK_OUT is low and holds RAMP at ground |
 | TRIM6..0  | input     | static trim code, TRIM6 most significant, gate load only |
-| CLK_OUT   | output    | 4.000 MHz after trim, 50% duty, low while disabled, last pulse whole when EN falls |
+| CLK_OUT   | output    | 4.000 MHz after trim, 50% duty, low while disabled, last pulse whole when EN falls, except that EN falling just before a rising edge can leave a runt pulse |
 
 ## 3. Use
 

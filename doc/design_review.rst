@@ -226,8 +226,8 @@ until the core was drawn.
        pulse.
      - EN passes through a latch that is transparent only while CLK_OUT is
        low, and the oscillator stays powered until the latch clears, so a
-       fall after a rise leaves the last pulse whole. A fall just before a
-       rise can still leave a runt pulse.
+       fall just after a rise leaves the last pulse whole. A fall just
+       before a rise can still leave a runt pulse.
      - a bench that steps EN low at several phases of CLK_OUT and reports the
        shortest last pulse
      - met: last_pulse 99.867% at worst (ss_cold, 0 C, 1.98 V) and no pulse

@@ -104,8 +104,8 @@ ss_cold settles later than the 2 us of row startup_clock. The stretch rows
 jitter and drift_stretch miss their goals and stand in the pending list, as do
 the comparator's delay, the drift margin at tt, 85 C, 1.62 V that this step
 lost and the supply term at ss_cold, 0 C, code 127 (+0.519% from 1.62 to
-1.98 V against 0.5%). The datasheet, `doc/datasheet.rst`, gives every row with its
-margin, the error budget and the curves from the same run.
+1.98 V against 0.5%). The datasheet, `doc/datasheet.rst`, gives every row
+with its margin, the error budget and the curves from the same run.
 
 ## 2. Ports
 
